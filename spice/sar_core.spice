@@ -1,0 +1,43 @@
+* =============================================================================
+* sar_core.spice  --  analog core of the Khusar converter
+* =============================================================================
+.subckt sar_core vinp vinn vrefp vrefn vdd vdig vss smp cmp_clk
++ dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec
+
+* sampling switches
+xswitchp vinp tp xp vrefp smp vss sample_switch
+xswitchn vinn tn xn vrefp smp vss sample_switch
+
+* capacitor arrays
+xarrayp tp xp bp6 bp5 bp4 bp3 bp2 bp1 bp0 vss dac_array
+xarrayn tn xn bn6 bn5 bn4 bn3 bn2 bn1 bn0 vss dac_array
+
+* plate drivers, P side
+xdriverp6 dp6 bp6 vrefp vrefn vss dac_driver
+xdriverp5 dp5 bp5 vrefp vrefn vss dac_driver
+xdriverp4 dp4 bp4 vrefp vrefn vss dac_driver
+xdriverp3 dp3 bp3 vrefp vrefn vss dac_driver
+xdriverp2 dp2 bp2 vrefp vrefn vss dac_driver
+xdriverp1 dp1 bp1 vrefp vrefn vss dac_driver
+xdriverp0 dp0 bp0 vrefp vrefn vss dac_driver
+
+* plate drivers, N side
+xdrivern6 dn6 bn6 vrefp vrefn vss dac_driver
+xdrivern5 dn5 bn5 vrefp vrefn vss dac_driver
+xdrivern4 dn4 bn4 vrefp vrefn vss dac_driver
+xdrivern3 dn3 bn3 vrefp vrefn vss dac_driver
+xdrivern2 dn2 bn2 vrefp vrefn vss dac_driver
+xdrivern1 dn1 bn1 vrefp vrefn vss dac_driver
+xdrivern0 dn0 bn0 vrefp vrefn vss dac_driver
+
+* comparator and level shifter
+xcomparator tp tn cmp_clk outp outn vdd vss comparator
+xshifter outp outn dec vdig vss level_shifter
+
+* wire load estimates between blocks
+cwire_outp outp vss 2f
+cwire_outn outn vss 2f
+cwire_dec  dec  vss 3f
+cwire_refp vrefp vss 20f
+cwire_refn vrefn vss 20f
+.ends sar_core
