@@ -1,0 +1,62 @@
+# =============================================================================
+# Makefile  --  build and test targets of the Khusar ADC
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Tools and paths
+# -----------------------------------------------------------------------------
+NGSPICE   ?= ngspice
+VERILATOR ?= verilator
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+
+ROOT      := $(abspath .)
+BUILD     := $(ROOT)/build
+
+LOGIC_RTL := $(ROOT)/rtl/sar_logic.sv
+COSIM_RTL := $(ROOT)/rtl/sar_logic_cosim.sv
+LOGIC_TB  := $(ROOT)/tests/logic/sar_logic_tb.sv
+RESET_TB  := $(ROOT)/tests/logic/sar_logic_reset_tb.sv
+
+COSIM_DIR := $(BUILD)/cosim
+BENCH_DIR := $(BUILD)/logic/bench
+RESET_DIR := $(BUILD)/logic/reset
+
+.PHONY: cosim logic-bench logic-reset
+
+# -----------------------------------------------------------------------------
+# SAR logic for ngspice d_cosim
+# -----------------------------------------------------------------------------
+# vlnggen names its library after the first .v source and finds none among
+# .sv sources, so the library comes out as .so and is renamed.
+cosim: $(COSIM_DIR)/sar_logic.so
+
+$(COSIM_DIR)/sar_logic.so: $(LOGIC_RTL) $(COSIM_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module sar_logic_cosim \
+	    $(COSIM_RTL) $(LOGIC_RTL) > vlnggen.log 2>&1
+	mv $(COSIM_DIR)/.so $@ || (cat $(COSIM_DIR)/vlnggen.log; exit 1)
+
+# -----------------------------------------------------------------------------
+# SAR logic self-checking testbench
+# -----------------------------------------------------------------------------
+logic-bench: $(BENCH_DIR)/Vsar_logic_tb
+	$(BENCH_DIR)/Vsar_logic_tb +verilator+quiet
+
+$(BENCH_DIR)/Vsar_logic_tb: $(LOGIC_RTL) $(LOGIC_TB)
+	mkdir -p $(BENCH_DIR)
+	$(VERILATOR) --binary --timing --build-jobs 1 -Wno-fatal \
+	    --top-module sar_logic_tb --Mdir $(BENCH_DIR) \
+	    $(LOGIC_TB) $(LOGIC_RTL) > $(BENCH_DIR)/build.log 2>&1 \
+	    || (cat $(BENCH_DIR)/build.log; exit 1)
+
+# -----------------------------------------------------------------------------
+# SAR logic reset test
+# -----------------------------------------------------------------------------
+logic-reset: $(RESET_DIR)/sar_logic_reset_tb.vvp
+	$(VVP) -n $(RESET_DIR)/sar_logic_reset_tb.vvp
+
+$(RESET_DIR)/sar_logic_reset_tb.vvp: $(LOGIC_RTL) $(RESET_TB)
+	mkdir -p $(RESET_DIR)
+	$(IVERILOG) -g2012 -s sar_logic_reset_tb -o $@ $(RESET_TB) $(LOGIC_RTL)
