@@ -22,7 +22,60 @@ COSIM_DIR := $(BUILD)/cosim
 BENCH_DIR := $(BUILD)/logic/bench
 RESET_DIR := $(BUILD)/logic/reset
 
-.PHONY: cosim logic-bench logic-reset
+SIGNOFF   ?= signoff
+CONFIG    := signoff/khusar.toml
+VIN       ?=
+SAMPLES   ?= 40
+PYTHON    ?= python3
+
+ANALOG_BENCHES := adc_dc dac_step dac_weights comp_offset comp_noise
+
+.PHONY: all tt corners mc test cosim logic logic-bench logic-reset logic-flow layout model signoff
+
+all: test tt
+
+# -----------------------------------------------------------------------------
+# Whole converter at typical
+# -----------------------------------------------------------------------------
+# VIN converts one differential input in place of the 16 code centres.
+tt: cosim
+	$(SIGNOFF) sim $(CONFIG) adc_dc --corner tt $(if $(VIN),--at vin=$(VIN))
+	@grep '^conversion' $(BUILD)/signoff/khusar.sim.adc_dc/spec/adc_dc/tt*/run.log
+
+# -----------------------------------------------------------------------------
+# Corners and mismatch
+# -----------------------------------------------------------------------------
+corners: cosim
+	for bench in $(ANALOG_BENCHES); do \
+	  for corner in tt slow fast; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
+	$(SIGNOFF) sim $(CONFIG) comp_noise --corner tt --samples 0 --at temp=70
+
+mc:
+	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples $(SAMPLES)
+	$(SIGNOFF) sim $(CONFIG) comp_offset --corner slow --samples $(SAMPLES)
+
+# -----------------------------------------------------------------------------
+# Measurement code tests
+# -----------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+# -----------------------------------------------------------------------------
+# Whole sign-off
+# -----------------------------------------------------------------------------
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+# -----------------------------------------------------------------------------
+# Parts not built yet
+# -----------------------------------------------------------------------------
+layout model logic-flow:
+	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+logic: logic-bench logic-reset logic-flow
 
 # -----------------------------------------------------------------------------
 # SAR logic for ngspice d_cosim
