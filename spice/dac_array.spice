@@ -1,0 +1,57 @@
+* =============================================================================
+* dac_array.spice  --  split MIM capacitor array, 3 + 4 bits
+* =============================================================================
+* Units are 300 fF (12.1 um square) because Cu/16 must also hold the
+* comparator input pair. Each is its own instance, so that it draws its own
+* mismatch.
+.subckt dac_array t x b6 b5 b4 b3 b2 b1 b0 vss
+
+* MSB sub-array on t
+xu6a   t  b6   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu6b   t  b6   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu6c   t  b6   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu6d   t  b6   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu5a   t  b5   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu5b   t  b5   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu4a   t  b4   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* bridge
+xbridge  t  x  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* LSB sub-array on x, no terminating unit
+xu3a   x  b3   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu3b   x  b3   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu3c   x  b3   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu3d   x  b3   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu3e   x  b3   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu3f   x  b3   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu3g   x  b3   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu3h   x  b3   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu2a   x  b2   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu2b   x  b2   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu2c   x  b2   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu2d   x  b2   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu1a   x  b1   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu1b   x  b1   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xu0a   x  b0   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* top-plate top-up
+* 6.4 fF, so that t carries Cu/16 (18.75 fF) in all with the comparator input
+* in reset (about 8 fF), the switch diffusion (0.4 fF) and the wiring of t.
+* This third of Cp tracks Cu over the cap corners.
+xtopup t  vss  sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64
+
+* wire load estimates
+* t and x on met4 across the array. Bottom plates are met3 to substrate,
+* about 4 fF a unit with its route.
+cwt    t   vss  4f
+cwx    x   vss  6f
+cwb6   b6  vss  18f
+cwb5   b5  vss  10f
+cwb4   b4  vss  6f
+cwb3   b3  vss  34f
+cwb2   b2  vss  18f
+cwb1   b1  vss  10f
+cwb0   b0  vss  6f
+
+.ends

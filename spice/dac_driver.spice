@@ -1,0 +1,16 @@
+* =============================================================================
+* dac_driver.spice  --  bottom-plate inverter between vrefp and vrefn
+* =============================================================================
+.subckt dac_driver a y vrefp vrefn vss
+
+* restore
+* Low threshold because its gate drive is only vrefp. It restores the plates
+* while sampling alone, so the narrowest device that settles 4 Cu is used.
+xup    y  a  vrefp  vrefp  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+
+* fall
+* Minimum size. With a gate drive of vdig it is small beside the 1 kOhm
+* reference path.
+xdown  y  a  vrefn  vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends
