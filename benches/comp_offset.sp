@@ -43,7 +43,8 @@ let cm_list[1] = 0.0027
 let trip       = vector(2)
 let span       = 0.08
 let steps      = 12
-let t_end      = 0.65e-6
+* evaluation lasts half a clock period (1.11 us) as in the converter
+let t_end      = 1.16e-6
 let vdd_level  = @vdd[dc]
 let clean      = 0
 let decision   = 0

@@ -2,6 +2,12 @@ Khusar DAC MSB step settling, one side
 * =============================================================================
 * dac_step.sp  --  MSB plate step and settling of the top plate
 * =============================================================================
+* The specification judges this settling on the extracted array. The deck
+* names dac_array only as a cell, so sign-off simulates the extracted netlist
+* once the array is drawn and given its layout key, with mismatch on every
+* MIM unit. Until then the figure is the schematic's, and the row stays open
+* because the layout is missing. Coupling between the t and x wiring raises
+* the bridge and the LSB weights, which only the extracted array shows.
 
 * -----------------------------------------------------------------------------
 * Supplies and references

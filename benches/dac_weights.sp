@@ -2,6 +2,10 @@ Khusar DAC bit weights, both sides
 * =============================================================================
 * dac_weights.sp  --  bit weights of both DAC sides from top-plate steps
 * =============================================================================
+* These weights are also the ratios that the model's ENOB runs must take. The
+* specification wants them from the extracted array with mismatch on every
+* MIM unit; sign-off simulates the extracted netlist once the array is drawn.
+* Until then the weights are the schematic's and the rows stay open.
 
 * -----------------------------------------------------------------------------
 * Supplies and references

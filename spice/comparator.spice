@@ -13,11 +13,15 @@ xckn  clkb clk  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.
 * ----------------------------------------------------------------------------
 * Dynamic amplifier
 * ----------------------------------------------------------------------------
-* The tail limits the current at a common mode near 0 V, so that da and db
-* still integrate for tens of ns there. At 0.35 V and slow the pair itself
-* sets the current and the tail only has to stay near vdd. L of 1 um keeps
-* its leakage in reset to about a nA at fast, 70 C.
-xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58 ps=4.58
+* The tail is a long, narrow current limiter. Near 0 V input common mode a
+* wide tail would pull the tail node to vdd, and the pair's channel charge
+* (about 12 fC a side at fast) would kick the top plates by 5 to 10 mV, more
+* on the side whose plates hang on the weak lvt pull-ups of the drivers, which
+* turned the last decisions of codes 2 and 253 at fast. Limited to about 2 uA
+* at fast, the tail node stays near the pair's threshold and the kick stays
+* near 1 mV. At 0.35 V and slow the pair sets the current and the tail only
+* drops tens of mV in triode.
+xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pair: L of 1 um for current-factor matching, area for offset, gate near 8 fF
 xinp  da   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58 ps=8.58
