@@ -32,7 +32,7 @@ MIM mismatch in the kit model is far below the planned figure
    µm², which is 0.23 % for a 12.1 by 12.1 µm unit. The kit's
    cap_mim_m3_1 model, which sign-off simulates, scales its capacitance by
    1 + AGAUSS(0, 1) · sw_mm_cmim / sqrt(area in µm²) with sw_mm_cmim of
-   4.7e-3 in models_global.spice (read in the kit under PDK_ROOT): 0.47 %,
+   4.7e-3 among the kit's global model parameters (read under PDK_ROOT): 0.47 %,
    or 0.039 % a unit. The 40 mismatch runs of dnl_mismatch therefore draw
    about six times less spread than the plan assumed; their worst DNL is
    0.039 LSB (signoff run, schematic). The array is sized for the planned
