@@ -64,8 +64,6 @@ let t_int      = vector(2)
 let vdd_level  = @vdd[dc]
 let vdig_level = @vdig[dc]
 let found      = 0
-let t_start    = 0
-let t_stop     = 0
 let v_mid      = 0
 let t_mid      = 0
 
@@ -82,18 +80,30 @@ repeat 2
 * ----------------------------------------------------------------------------
 * T runs from the tail switching on (clkb at vdd/2) until the latch nodes
 * start to discharge (xa 10 % below vdd), with no differential input.
+* A failed meas keeps its old value, so each reading starts at -1 and a
+* common mode counts only when all three readings were taken afresh. The
+* results are set before the transient, so that destroy all keeps them.
+  let t_start    = -1
+  let t_stop     = -1
   tran 0.1n 1.2u 0 0.5n
   let level_on   = 0.5*vdd_level
   let level_trip = 0.9*vdd_level
+  let tm_on      = -1
+  let tm_trip    = -1
+  let vm_da      = -1
   meas tran tm_on   when v(xcmp.clkb)=level_on fall=1
   meas tran tm_trip when v(xcmp.xa)=level_trip fall=1
-  if tm_trip > tm_on
-    let found  = found + 1
-    let t_start = tm_on
-    let t_stop  = tm_trip
+  if tm_on > 0
+    if tm_trip > tm_on
+      let t_start = tm_on
+      let t_stop  = tm_trip
+      let t_mid   = (t_start + t_stop)/2
+      meas tran vm_da find v(xcmp.da) at=t_mid
+      if vm_da > 0
+        let found = found + 1
+      end
+    end
   end
-  let t_mid = (t_start + t_stop)/2
-  meas tran vm_da find v(xcmp.da) at=t_mid
   let v_mid = vm_da
   destroy all
   let t_int[k] = t_stop - t_start
