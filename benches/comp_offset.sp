@@ -1,6 +1,6 @@
-* comp_offset: comparator trip point at input common modes of 0.35 V and near 0 V
+Khusar comparator trip point and decision time at 0.35 V and near 0 V
 * ============================================================================
-* comp_offset.sp  --  comparator offset and its shift with common mode
+* comp_offset.sp  --  comparator offset, its shift and decision time
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -9,15 +9,25 @@
 vdd   vdd   0 {vdd}
 vdig  vdig  0 {vdig}
 
-* one evaluation: reset until 50 ns, then clk high through a kit buffer
-vclk  clk0  0 pwl(0 0 50n 0 52n {vdig})
+* Reset until 50 ns, then three evaluations of half a 450 kHz clock period,
+* each followed by a reset of the same length. The search runs end with the
+* first evaluation.
+.param half = {1/900k}
+.param edge = 2n
+.param t1   = 50n
+.param t2   = {t1 + 2*half}
+.param t3   = {t1 + 4*half}
+vclk  clk0  0 pwl(0 0 {t1} 0 {t1+edge} {vdig} {t1+half} {vdig} {t1+half+edge} 0
++                 {t2} 0 {t2+edge} {vdig} {t2+half} {vdig} {t2+half+edge} 0
++                 {t3} 0 {t3+edge} {vdig} {t3+half} {vdig} {t3+half+edge} 0)
 xclk  clk0  0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* Inputs through 1 kOhm, set by the search
+* Inputs through 1 kOhm
 * ----------------------------------------------------------------------------
-vinp  srcp  0 0.35
-vinn  srcn  0 0.35
+* Levels are set by the control section.
+vinp  srcp  0 pwl(0 0.35)
+vinn  srcn  0 pwl(0 0.35)
 rinp  srcp  inp 1k
 rinn  srcn  inn 1k
 
@@ -28,9 +38,22 @@ xcmp  inp inn clk outp outn vdd 0 comparator
 xls   outp outn dec vdig 0 level_shifter
 xff   0 dec 0 0 vdig vdig decq sky130_fd_sc_hd__dfxtp_1
 
+* ----------------------------------------------------------------------------
+* Top plates
+* ----------------------------------------------------------------------------
+* 2.4 pF, each capacitor array as the comparator sees it. Mismatch is drawn
+* in the order of the deck, so the plates come after the comparator and
+* leave its draws as they are without them.
+xcinp inp   0 sky130_fd_pr__cap_mim_m3_1 w=34.2 l=34.2
+xcinn inn   0 sky130_fd_pr__cap_mim_m3_1 w=34.2 l=34.2
+
+* Near the trip point the decision follows a differential of a few uV on
+* nodes near 0.8 V, which the default relative tolerance would swamp.
+.options reltol=1e-5
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(xcmp.xa) v(xcmp.xb)
+save v(clk) v(dec) v(outp) v(outn) v(xcmp.xa) v(xcmp.xb)
 
 * ----------------------------------------------------------------------------
 * Search settings
@@ -41,33 +64,45 @@ let cm_list    = vector(2)
 let cm_list[0] = 0.35
 let cm_list[1] = 0.0027
 let trip       = vector(2)
-let span       = 0.08
+let span       = 0.04
 let steps      = 12
-* evaluation lasts half a clock period (1.11 us) as in the converter
-let t_end      = 1.16e-6
+let overdrive  = 0.1*5.469e-3
+let half       = 1/900e3
+let t_first    = 50e-9
+let t_end      = t_first + half
+let t_long     = t_first + 5*half
+let max_step   = 5e-9
 let vdd_level  = @vdd[dc]
+let vdig_level = @vdig[dc]
+let out_high   = 0.9*vdd_level
+let out_low    = 0.1*vdd_level
 let clean      = 0
 let decision   = 0
 
+let decision_ns = vector(4)
+let found       = 0
+
 * ----------------------------------------------------------------------------
-* Bisection at each common mode
+* Each run stops once the outputs have decided
 * ----------------------------------------------------------------------------
-* Both bracket ends must give clean, opposite decisions at the outputs at
-* both common modes (four in all), or no figure is printed. Inside the search
-* the decision is the sign of xa - xb at the end of the window, because an
-* input within a few hundred uV of the trip point has not resolved by then
-* at slow, and with both outputs still near 0 V their difference would
-* follow the output inverters' own mismatch. Each reading is taken before
-* the analysis is destroyed.
+* The latch nodes are at the rails by then, so the decision cannot turn.
+* A run that is still undecided ends with the first evaluation.
 let k = 0
 repeat 2
   let cm = cm_list[k]
+  stop when v(outp) > $&out_high when v(outn) < $&out_low
+  stop when v(outn) > $&out_high when v(outp) < $&out_low
 
+* ----------------------------------------------------------------------------
+* Bracket ends
+* ----------------------------------------------------------------------------
+* Both ends must give clean, opposite decisions at the outputs within the
+* evaluation at both common modes (four in all), or no offset is printed.
   let vp = cm - span/2
   let vn = cm + span/2
-  alter vinp dc = vp
-  alter vinn dc = vn
-  tran 0.1n $&t_end 0 0.5n
+  alter @vinp[pwl] = [ 0 $&vp ]
+  alter @vinn[pwl] = [ 0 $&vn ]
+  tran 1n $&t_end 0 $&max_step
   if v(outn)[length(v(outn))-1] - v(outp)[length(v(outp))-1] > 0.5*vdd_level
     let clean = clean + 1
   end
@@ -75,23 +110,30 @@ repeat 2
 
   let vp = cm + span/2
   let vn = cm - span/2
-  alter vinp dc = vp
-  alter vinn dc = vn
-  tran 0.1n $&t_end 0 0.5n
+  alter @vinp[pwl] = [ 0 $&vp ]
+  alter @vinn[pwl] = [ 0 $&vn ]
+  tran 1n $&t_end 0 $&max_step
   if v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1] > 0.5*vdd_level
     let clean = clean + 1
   end
   destroy all
 
+* ----------------------------------------------------------------------------
+* Bisection
+* ----------------------------------------------------------------------------
+* The decision is the sign of xa - xb at the end of the run. An input within
+* tens of uV of the trip point may not have reached the outputs by the end
+* of the evaluation, and with both outputs still near 0 V their difference
+* would follow the output inverters' own mismatch.
   let lo = -span
   let hi = span
   repeat $&steps
     let mid = (lo + hi)/2
     let vp = cm + mid/2
     let vn = cm - mid/2
-    alter vinp dc = vp
-    alter vinn dc = vn
-    tran 0.1n $&t_end 0 0.5n
+    alter @vinp[pwl] = [ 0 $&vp ]
+    alter @vinn[pwl] = [ 0 $&vn ]
+    tran 1n $&t_end 0 $&max_step
     let decision = v(xcmp.xa)[length(v(xcmp.xa))-1] - v(xcmp.xb)[length(v(xcmp.xb))-1]
     if decision > 0
       let hi = mid
@@ -101,6 +143,57 @@ repeat 2
     destroy all
   end
   let trip[k] = (lo + hi)/2
+  delete all
+
+* ----------------------------------------------------------------------------
+* Decision time at dec
+* ----------------------------------------------------------------------------
+* The level shifter holds the last decision through the reset, so each timed
+* evaluation follows one of the opposite sign: the low bracket end, then the
+* trip point plus 0.1 LSB (dec rises), then minus 0.1 LSB (dec falls). Both
+* states are checked at the clock edge. Each reading starts at a value that
+* fails its check, since a failed meas keeps its old value.
+  let t_step1 = t_first + 1.5*half
+  let t_step2 = t_first + 3.5*half
+  let vp0 = cm - span/2
+  let vn0 = cm + span/2
+  let vp1 = cm + (trip[k] + overdrive)/2
+  let vn1 = cm - (trip[k] + overdrive)/2
+  let vp2 = cm + (trip[k] - overdrive)/2
+  let vn2 = cm - (trip[k] - overdrive)/2
+  let t_step1_end = t_step1 + 2e-9
+  let t_step2_end = t_step2 + 2e-9
+  alter @vinp[pwl] = [ 0 $&vp0 $&t_step1 $&vp0 $&t_step1_end $&vp1 $&t_step2 $&vp1 $&t_step2_end $&vp2 ]
+  alter @vinn[pwl] = [ 0 $&vn0 $&t_step1 $&vn0 $&t_step1_end $&vn1 $&t_step2 $&vn1 $&t_step2_end $&vn2 ]
+  tran 1n $&t_long 0 $&max_step
+
+  let level     = 0.5*vdig_level
+  let t_clock2  = -1
+  let t_clock3  = -1
+  let dec2      = 10
+  let dec3      = -1
+  let t_rise    = -1
+  let t_fall    = -1
+  meas tran t_clock2 when v(clk)=$&level rise=2
+  meas tran t_clock3 when v(clk)=$&level rise=3
+  if t_clock2 > 0
+    meas tran dec2 find v(dec) at=$&t_clock2
+    meas tran t_rise when v(dec)=$&level rise=1 td=$&t_clock2
+  end
+  if t_clock3 > 0
+    meas tran dec3 find v(dec) at=$&t_clock3
+    meas tran t_fall when v(dec)=$&level fall=1 td=$&t_clock3
+  end
+  if dec2 < 0.1*vdig_level and t_rise > t_clock2 and t_rise < t_clock2 + half
+    let decision_ns[2*k] = (t_rise - t_clock2)*1e9
+    let found = found + 1
+  end
+  if dec3 > 0.9*vdig_level and t_fall > t_clock3 and t_fall < t_clock3 + half
+    let decision_ns[2*k+1] = (t_fall - t_clock3)*1e9
+    let found = found + 1
+  end
+  destroy all
+
   let k = k + 1
 end
 
@@ -120,7 +213,22 @@ if clean = 4
   echo shift_mv = $&shift_mv
   echo shift_pass = $&shift_pass
 else
-  echo comp_offset: a bracket end gave no clean decision, so no figure is printed
+  echo comp_offset: a bracket end gave no clean decision and no offset is printed
+end
+
+if clean = 4 and found = 4
+  let decision_p_ns     = decision_ns[0]
+  let decision_n_ns     = decision_ns[1]
+  let decision_p_low_ns = decision_ns[2]
+  let decision_n_low_ns = decision_ns[3]
+  let decision_worst_ns = vecmax(decision_ns)
+  echo decision_p_ns = $&decision_p_ns
+  echo decision_n_ns = $&decision_n_ns
+  echo decision_p_low_ns = $&decision_p_low_ns
+  echo decision_n_low_ns = $&decision_n_low_ns
+  echo decision_ns = $&decision_worst_ns
+else
+  echo comp_offset: a timed decision did not reach dec within the evaluation and no decision time is printed
 end
 .endc
 
