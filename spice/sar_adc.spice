@@ -4,7 +4,7 @@
 * The deck that includes this file supplies .param vdig and the d_cosim model
 * sar_logic_cosim, built from rtl/sar_logic_cosim.sv.
 
-.subckt sar_adc vinp vinn vrefp vrefn vdd vdig vss clk rst_n start
+.subckt sar_adc vinp vinn vrefp vrefn vdd vdig vshift vss clk rst_n start
 + d7 d6 d5 d4 d3 d2 d1 d0 eoc
 
 * -----------------------------------------------------------------------------
@@ -81,7 +81,7 @@ cw_dn0  dn0     vss 15f
 * -----------------------------------------------------------------------------
 * Analog core
 * -----------------------------------------------------------------------------
-xcore vinp vinn vrefp vrefn vdd vdig vss smp cmp_clk
+xcore vinp vinn vrefp vrefn vdd vshift vss smp cmp_clk
 + dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec sar_core
 
 .ends sar_adc

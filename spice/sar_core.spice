@@ -1,7 +1,7 @@
 * =============================================================================
 * sar_core.spice  --  analog core of the Khusar converter
 * =============================================================================
-.subckt sar_core vinp vinn vrefp vrefn vdd vdig vss smp cmp_clk
+.subckt sar_core vinp vinn vrefp vrefn vdd vshift vss smp cmp_clk
 + dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec
 
 * sampling switches
@@ -31,8 +31,10 @@ xdrivern1 dn1 bn1 vrefp vrefn vss dac_driver
 xdrivern0 dn0 bn0 vrefp vrefn vss dac_driver
 
 * comparator and level shifter
+* The level shifter has a supply pin of its own at the vdig level, so that
+* its current is counted with the analog power.
 xcomparator tp tn cmp_clk outp outn vdd vss comparator
-xshifter outp outn dec vdig vss level_shifter
+xshifter outp outn dec vshift vss level_shifter
 
 * wire load estimates between blocks
 cwire_outp outp vss 2f
