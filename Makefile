@@ -40,7 +40,7 @@ all: test tt
 # VIN converts one differential input in place of the 16 code centres.
 tt: cosim
 	$(SIGNOFF) sim $(CONFIG) adc_dc --corner tt $(if $(VIN),--at vin=$(VIN))
-	@grep '^conversion' $(BUILD)/signoff/khusar.sim.adc_dc/spec/adc_dc/tt*/run.log
+	@grep -h '^conversion' $(BUILD)/signoff/khusar.sim.adc_dc/spec/adc_dc/tt*/post.log
 
 # -----------------------------------------------------------------------------
 # Corners and mismatch

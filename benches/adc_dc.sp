@@ -76,6 +76,10 @@ save v(clk) v(start) v(eoc) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(vdig) v(xadc.xcore.xp) v(xadc.xcore.xn) v(xadc.xcore.tp) v(xadc.xcore.tn)
 + i(vdd) i(vref) i(vshift) i(vdig)
 
+if @vtight[dc] > 0.5
+  option reltol=1e-5
+end
+
 * -----------------------------------------------------------------------------
 * Run length and inputs
 * -----------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 * The deck that includes this file drives inp_src and inn_src. The floating
 * top plates carry their charge over every conversion, and at reltol 1e-3 the
 * solver's error on them decided the MSB at ff, 0.75 V, 70 C. At 1e-4 the
-* codes equal those of a 1e-5 run.
+* codes equal those of a 1e-5 run, which tight=1 selects.
 .include $ROOT/spice/sar_core.spice
 .include $ROOT/spice/sar_adc.spice
 .model sar_logic_cosim d_cosim simulation="$ROOT/build/cosim/sar_logic.so"
@@ -14,6 +14,7 @@
 .param lsb    = {2*vref/256}
 .param vcm    = {vref/2}
 .param tedge  = 2n
+.param tight  = 0
 
 * -----------------------------------------------------------------------------
 * Supplies and reference
@@ -30,6 +31,8 @@ rrefp   vref_in  vrefp 1k
 vrefgnd vrefn_in 0 0
 rrefn   vrefn_in vrefn 1k
 vss     vss      0 0
+vtight  tight    0 {tight}
+rtight  tight    0 1meg
 
 * -----------------------------------------------------------------------------
 * Differential input through 1 kOhm

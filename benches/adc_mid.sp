@@ -36,6 +36,10 @@ vinn inn_src 0 pwl(0 {vcm-v0/2}
 .control
 save v(clk) v(start) v(eoc) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdig)
 
+if @vtight[dc] > 0.5
+  option reltol=1e-5
+end
+
 * -----------------------------------------------------------------------------
 * Run and inputs
 * -----------------------------------------------------------------------------
