@@ -28,7 +28,7 @@ VIN       ?=
 SAMPLES   ?= 40
 PYTHON    ?= python3
 
-ANALOG_BENCHES := adc_dc dac_step dac_weights comp_offset comp_noise
+ANALOG_BENCHES := adc_dc dac_step dac_weights comp_offset comp_noise hold_droop
 
 .PHONY: all tt corners mc test cosim logic logic-bench logic-reset logic-flow layout model signoff
 

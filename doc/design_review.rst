@@ -40,8 +40,8 @@ also on the schematic.
        of every decision.
      - adc_dc converts codes 30 and 225 at tt, slow and fast: both exact at
        every corner. x_min_mv is -25.3 (tt), -21.3 (slow) and -25.1 (fast).
-       The droop bench over the real range of x is not built yet and is
-       listed in signoff/pending.
+       hold_droop takes x from 0.7 V to -50 mV at fast 70 C and prints a
+       droop difference of 0.0017 LSB (row hold_droop, at most 0.1).
    * - eoc_clocks without margin
      - Timed as a time from the sampling edge, 1 ns of output delay reads
        9.0005 clocks, over the limit of 9.
@@ -75,8 +75,10 @@ also on the schematic.
        overdrive; a long 0.42 by 1 µm switch leaves 0.22 LSB.
      - degrades margin
      - The top-plate switch is 0.42 by 0.6 µm (0.25 µm² of gate).
-     - adc_dc codes 2 and 253 exact at tt, slow and fast. The droop bench at
-       fast 70 C is not built yet (signoff/pending).
+     - adc_dc codes 2 and 253 exact at tt, slow and fast. hold_droop at
+       fast 70 C: 0.0017 LSB of droop difference between levels over the
+       hold. t dips to -268 mV after a falling plate, and the t switch
+       passes 0.010 fC while t is below ground (0.0008 LSB).
    * - Offset shift from current-factor mismatch at short L
      - A 1 by 0.35 µm pair has a shift sigma of about 4 mV against the
        2.7 mV limit, so about half of 40 runs pass.
