@@ -29,6 +29,7 @@ SAMPLES   ?= 40
 PYTHON    ?= python3
 
 ANALOG_BENCHES := adc_dc dac_step dac_weights comp_offset comp_noise hold_droop
+WEIGHTS_TT     := $(BUILD)/signoff/khusar.sim.dac_weights/spec/dac_weights/tt/dac_weights.txt
 
 .PHONY: all tt corners mc test cosim logic logic-bench logic-reset logic-flow layout model signoff
 
@@ -53,9 +54,13 @@ corners: cosim
 	done
 	$(SIGNOFF) sim $(CONFIG) comp_noise --corner tt --samples 0 --at temp=70
 
+# The what-if draws the planned MIM mismatch on the nominal weights, so it
+# reruns dac_weights without mismatch after the mismatch runs.
 mc:
 	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples $(SAMPLES)
 	$(SIGNOFF) sim $(CONFIG) comp_offset --corner slow --samples $(SAMPLES)
+	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples 0
+	$(PYTHON) measure/dnl_whatif.py $(WEIGHTS_TT)
 
 # -----------------------------------------------------------------------------
 # Measurement code tests
