@@ -25,13 +25,15 @@ RESET_DIR := $(BUILD)/logic/reset
 SIGNOFF   ?= signoff
 CONFIG    := signoff/khusar.toml
 VIN       ?=
+BENCH     ?=
+CROSSING  ?=
 SAMPLES   ?= 40
 PYTHON    ?= python3
 
 ANALOG_BENCHES := adc_dc dac_step dac_weights comp_offset comp_noise hold_droop
 WEIGHTS_TT     := $(BUILD)/signoff/khusar.sim.dac_weights/spec/dac_weights/tt/dac_weights.txt
 
-.PHONY: all tt corners mc test cosim logic logic-bench logic-reset logic-flow layout model signoff
+.PHONY: all tt corners mc crossings test cosim logic logic-bench logic-reset logic-flow layout model signoff
 
 all: test tt
 
@@ -61,6 +63,14 @@ mc:
 	$(SIGNOFF) sim $(CONFIG) comp_offset --corner slow --samples $(SAMPLES)
 	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples 0
 	$(PYTHON) measure/dnl_whatif.py $(WEIGHTS_TT)
+
+# -----------------------------------------------------------------------------
+# Corner crossings
+# -----------------------------------------------------------------------------
+# BENCH and CROSSING narrow the table to one bench or one crossing.
+crossings: cosim
+	$(PYTHON) crossings/run_crossings.py $(addprefix --bench ,$(BENCH)) \
+	    $(addprefix --crossing ,$(CROSSING))
 
 # -----------------------------------------------------------------------------
 # Measurement code tests

@@ -65,6 +65,7 @@ make tt test
 | `make tt` | whole converter on transistors at typical, 16 DC inputs, codes against ideal |
 | `make corners` | every analog testbench at typical, slow and fast |
 | `make mc` | the fixed-seed mismatch runs (DNL at typical, comparator offset at slow), then a what-if of the worst DNL over 40 draws at the planned MIM mismatch of 2.8 % over the square root of the area |
+| `make crossings` | each block's shortest testbench at the corner crossings of `crossings/crossings.toml`, tabled from signoff's own lines (`BENCH=` and `CROSSING=` narrow it) |
 | `make test` | tests of the measurement code |
 | `make logic` | SAR logic self-checking testbench and Icarus reset test, then the logic flow, which is not built yet and fails |
 | `make signoff` | `signoff run signoff/khusar.toml`, the whole sign-off |
