@@ -38,6 +38,7 @@ reason.
 | worst DNL from bit weights at most 0.5 LSB (dnl_mismatch) | share at least 0.95 of 40 | 40 of 40; worst DNL 0.039 LSB | schematic | tt, 40 mismatch runs | dac_weights |
 | gain error from bit weights | none | +0.013 LSB (tt), +0.031 LSB (slow), -0.010 LSB (fast) | schematic | tt, slow, fast | dac_weights, `make corners` |
 | comparator offset shift below 0.5 LSB (offset_shift) | share at least 0.95 of 40 | 40 of 40; shift sigma 0.19 mV | schematic | slow, 40 mismatch runs | comp_offset |
+| top-plate droop difference between input levels over one conversion (hold_droop) | at most 0.1 LSB | 0.0017 LSB; t dips to -268 mV, 0.010 fC through the t switch below ground | schematic | fast | `signoff sim`, hold_droop |
 | comparator noise at 70 C, estimate from .noise (comp_noise) | at most 0.25 LSB rms | 0.061 LSB rms (worst, fast) | schematic | tt, slow, fast at 70 C | comp_noise |
 | untrimmed comparator offset sigma (offset_sigma, stretch) | at most 8 mV | 7.70 mV | schematic | tt, 40 mismatch runs | comp_offset |
 | SAR logic self-checking bench (logic_bench) | 0 failures | 0 | RTL | none | logic_tb |
