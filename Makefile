@@ -25,12 +25,15 @@ RESET_DIR := $(BUILD)/logic/reset
 SIGNOFF   ?= signoff
 CONFIG    := signoff/khusar.toml
 VIN       ?=
+BENCH     ?=
+CROSSING  ?=
 SAMPLES   ?= 40
 PYTHON    ?= python3
 
-ANALOG_BENCHES := adc_dc dac_step dac_weights comp_offset comp_noise
+ANALOG_BENCHES := adc_dc dac_step dac_weights comp_offset comp_noise hold_droop
+WEIGHTS_TT     := $(BUILD)/signoff/khusar.sim.dac_weights/spec/dac_weights/tt/dac_weights.txt
 
-.PHONY: all tt corners mc test cosim logic logic-bench logic-reset logic-flow layout model signoff
+.PHONY: all tt corners mc crossings test cosim logic logic-bench logic-reset logic-flow layout model signoff
 
 all: test tt
 
@@ -53,9 +56,21 @@ corners: cosim
 	done
 	$(SIGNOFF) sim $(CONFIG) comp_noise --corner tt --samples 0 --at temp=70
 
+# The what-if draws the planned MIM mismatch on the nominal weights, so it
+# reruns dac_weights without mismatch after the mismatch runs.
 mc:
 	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples $(SAMPLES)
 	$(SIGNOFF) sim $(CONFIG) comp_offset --corner slow --samples $(SAMPLES)
+	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples 0
+	$(PYTHON) measure/dnl_whatif.py $(WEIGHTS_TT)
+
+# -----------------------------------------------------------------------------
+# Corner crossings
+# -----------------------------------------------------------------------------
+# BENCH and CROSSING narrow the table to one bench or one crossing.
+crossings: cosim
+	$(PYTHON) crossings/run_crossings.py $(addprefix --bench ,$(BENCH)) \
+	    $(addprefix --crossing ,$(CROSSING))
 
 # -----------------------------------------------------------------------------
 # Measurement code tests
