@@ -100,7 +100,7 @@ repeat 2
       else
         let lo = mid
       end
-      if decision >= 0
+      if decision > -0.5
         let settled = settled + 1
       end
       let tail_seen = tail_v
