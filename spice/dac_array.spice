@@ -41,17 +41,4 @@ xu0a   x  b0   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * This third of Cp tracks Cu over the cap corners.
 xtopup t  vss  sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64
 
-* wire load estimates
-* t and x on met4 across the array. Bottom plates are met3 to substrate,
-* about 4 fF a unit with its route.
-cwt    t   vss  4f
-cwx    x   vss  6f
-cwb6   b6  vss  18f
-cwb5   b5  vss  10f
-cwb4   b4  vss  6f
-cwb3   b3  vss  34f
-cwb2   b2  vss  18f
-cwb1   b1  vss  10f
-cwb0   b0  vss  6f
-
 .ends
