@@ -32,7 +32,7 @@ PLATE = 0.14         # met3 bottom plate beyond capm
 GAP = 3.4            # capm to capm, holds one met4 line between plates
 PITCH = UNIT + GAP
 TAB = 0.6            # met3 tab under each plate for its via2
-TOPUP = 1.64         # top-up capm side, t to vss
+TOPUP = 1.25         # top-up capm side, t to vss
 
 # -----------------------------------------------------------------------------
 # Placement, top core row first

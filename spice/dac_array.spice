@@ -39,6 +39,6 @@ xu0a   x  b0   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * 6.4 fF, so that t carries Cu/16 (18.75 fF) in all with the comparator input
 * in reset (about 8 fF), the switch diffusion (0.4 fF) and the wiring of t.
 * This third of Cp tracks Cu over the cap corners.
-xtopup t  vss  sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64
+xtopup t  vss  sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
 
 .ends
