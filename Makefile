@@ -27,10 +27,11 @@ CONFIG    := signoff/khusar.toml
 VIN       ?=
 SAMPLES   ?= 40
 PYTHON    ?= python3
+PYTHON_EXE ?= python3
 
 ANALOG_BENCHES := adc_dc dac_step dac_weights comp_offset comp_noise
 
-.PHONY: all tt corners mc test cosim logic logic-bench logic-reset logic-flow layout model signoff
+.PHONY: all tt corners mc test cosim logic logic-bench logic-reset logic-flow layout layout-gds model signoff
 
 all: test tt
 
@@ -70,9 +71,23 @@ signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
 
 # -----------------------------------------------------------------------------
+# Capacitor array layout
+# -----------------------------------------------------------------------------
+# PYTHON_EXE must hold the klayout module.
+layout-gds:
+	$(PYTHON_EXE) layout/dac_array.py
+
+layout: layout-gds
+	$(SIGNOFF) run signoff/dac_array.toml
+	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) dac_step --corner slow --samples 0
+	@$(PYTHON) -c "import json; figures = json.load(open('$(BUILD)/signoff/dac_array/report.json'))['figures']; \
+	  print('dac_array area, one side: %.0f um2' % figures['dac_array.area_um2'])"
+
+# -----------------------------------------------------------------------------
 # Parts not built yet
 # -----------------------------------------------------------------------------
-layout model logic-flow:
+model logic-flow:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 logic: logic-bench logic-reset logic-flow

@@ -36,9 +36,10 @@ xu1b   x  b1   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xu0a   x  b0   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * top-plate top-up
-* 6.4 fF, so that t carries Cu/16 (18.75 fF) in all with the comparator input
-* in reset (about 8 fF), the switch diffusion (0.4 fF) and the wiring of t.
-* This third of Cp tracks Cu over the cap corners.
+* 3.9 fF. With the comparator input in reset (about 8 fF), the switch
+* diffusion (0.4 fF) and the extracted wiring of t (about 7 fF) it brings t
+* to Cu/16 (18.75 fF). Resize it here and in the drawing whenever the
+* comparator input changes.
 xtopup t  vss  sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
 
 .ends
