@@ -32,7 +32,7 @@ PLATE = 0.14         # met3 bottom plate beyond capm
 GAP = 3.4            # capm to capm, holds one met4 line between plates
 PITCH = UNIT + GAP
 TAB = 0.6            # met3 tab under each plate for its via2
-TOPUP = 1.25         # top-up capm side, t to vss
+TOPUP = 1.15         # top-up capm side, t to vss
 
 # -----------------------------------------------------------------------------
 # Placement, top core row first
@@ -187,7 +187,6 @@ label(MET4, "vss", LEFT + 0.5, sum(VSS_JOIN) / 2)
 x_buses = [column for column, net in enumerate(CHANNEL) if net == "x"]
 box(MET5, channel_centre(x_buses[0]) - 0.8, X_JOIN_Y - 0.8,
     channel_centre(x_buses[-1]) + 0.8, X_JOIN_Y + 0.8)
-label(MET5, "x", channel_centre(x_buses[0]), X_JOIN_Y)
 
 # -----------------------------------------------------------------------------
 # Bottom-plate tracks
@@ -251,6 +250,17 @@ vss_x = track_x(t_column, TRACKS.index("vss"))
 via(VIA2, t_x, tab_y, 0.2)
 box(MET2, vss_x - TRACK_WIDTH / 2, tab_y - 0.2, t_x + 0.2, tab_y + 0.2)
 box(MET2, vss_x - TRACK_WIDTH / 2, (ROWS - 1) * PITCH - 1.0, vss_x + TRACK_WIDTH / 2, tab_y + 0.2)
+
+# -----------------------------------------------------------------------------
+# x exit
+# -----------------------------------------------------------------------------
+# x leaves at the top edge on met5, over its own met4 line. Keep it off the t
+# bus, because coupling from t to x adds to the bridge and raises every LSB
+# weight.
+x_exit = channel_centre(CHANNEL.index("x"))
+edge_top = topup_top + 1.0
+box(MET5, x_exit - 0.8, X_JOIN_Y - 0.8, x_exit + 0.8, edge_top)
+label(MET5, "x", x_exit, edge_top - 0.8)
 
 # -----------------------------------------------------------------------------
 # Output
