@@ -36,22 +36,11 @@ xu1b   x  b1   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xu0a   x  b0   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * top-plate top-up
-* 6.4 fF, so that t carries Cu/16 (18.75 fF) in all with the comparator input
-* in reset (about 8 fF), the switch diffusion (0.4 fF) and the wiring of t.
-* This third of Cp tracks Cu over the cap corners.
-xtopup t  vss  sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64
-
-* wire load estimates
-* t and x on met4 across the array. Bottom plates are met3 to substrate,
-* about 4 fF a unit with its route.
-cwt    t   vss  4f
-cwx    x   vss  6f
-cwb6   b6  vss  18f
-cwb5   b5  vss  10f
-cwb4   b4  vss  6f
-cwb3   b3  vss  34f
-cwb2   b2  vss  18f
-cwb1   b1  vss  10f
-cwb0   b0  vss  6f
+* 3.5 fF. With the comparator input in reset (about 8 fF), the switch
+* diffusion (0.4 fF) and the extracted wiring of t (about 7 fF) it brings t
+* to Cu/16 (18.75 fF) and centres the end-of-range gain error over the
+* corners. Resize it here and in the drawing whenever the comparator input
+* or the wiring of t changes.
+xtopup t  vss  sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
 
 .ends
