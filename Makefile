@@ -42,14 +42,14 @@ all: test tt
 # Whole converter at typical
 # -----------------------------------------------------------------------------
 # VIN converts one differential input in place of the 16 code centres.
-tt: cosim
+tt: cosim layout-gds
 	$(SIGNOFF) sim $(CONFIG) adc_dc --corner tt $(if $(VIN),--at vin=$(VIN))
 	@grep -h '^conversion' $(BUILD)/signoff/khusar.sim.adc_dc/spec/adc_dc/tt*/post.log
 
 # -----------------------------------------------------------------------------
 # Corners and mismatch
 # -----------------------------------------------------------------------------
-corners: cosim
+corners: cosim layout-gds
 	for bench in $(ANALOG_BENCHES); do \
 	  for corner in tt slow fast; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
@@ -59,7 +59,7 @@ corners: cosim
 
 # The what-if draws the planned MIM mismatch on the nominal weights, so it
 # reruns dac_weights without mismatch after the mismatch runs.
-mc:
+mc: layout-gds
 	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples $(SAMPLES)
 	$(SIGNOFF) sim $(CONFIG) comp_offset --corner slow --samples $(SAMPLES)
 	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples 0
@@ -69,7 +69,7 @@ mc:
 # Corner crossings
 # -----------------------------------------------------------------------------
 # BENCH and CROSSING narrow the table to one bench or one crossing.
-crossings: cosim
+crossings: cosim layout-gds
 	$(PYTHON) crossings/run_crossings.py $(addprefix --bench ,$(BENCH)) \
 	    $(addprefix --crossing ,$(CROSSING))
 
@@ -82,7 +82,7 @@ test:
 # -----------------------------------------------------------------------------
 # Whole sign-off
 # -----------------------------------------------------------------------------
-signoff: cosim
+signoff: cosim layout-gds
 	$(SIGNOFF) run $(CONFIG)
 
 # -----------------------------------------------------------------------------
