@@ -25,12 +25,16 @@ RESET_DIR := $(BUILD)/logic/reset
 SIGNOFF   ?= signoff
 CONFIG    := signoff/khusar.toml
 VIN       ?=
+BENCH     ?=
+CROSSING  ?=
 SAMPLES   ?= 40
 PYTHON    ?= python3
+PYTHON_EXE ?= python3
 
-ANALOG_BENCHES := adc_dc dac_step dac_weights comp_offset comp_noise
+ANALOG_BENCHES := adc_dc dac_step dac_weights comp_offset comp_noise hold_droop
+WEIGHTS_TT     := $(BUILD)/signoff/khusar.sim.dac_weights/spec/dac_weights/tt/dac_weights.txt
 
-.PHONY: all tt corners mc test cosim logic logic-bench logic-reset logic-flow layout model signoff
+.PHONY: all tt corners mc crossings test cosim logic logic-bench logic-reset logic-flow layout layout-gds model signoff
 
 all: test tt
 
@@ -38,14 +42,14 @@ all: test tt
 # Whole converter at typical
 # -----------------------------------------------------------------------------
 # VIN converts one differential input in place of the 16 code centres.
-tt: cosim
+tt: cosim layout-gds
 	$(SIGNOFF) sim $(CONFIG) adc_dc --corner tt $(if $(VIN),--at vin=$(VIN))
-	@grep '^conversion' $(BUILD)/signoff/khusar.sim.adc_dc/spec/adc_dc/tt*/run.log
+	@grep -h '^conversion' $(BUILD)/signoff/khusar.sim.adc_dc/spec/adc_dc/tt*/post.log
 
 # -----------------------------------------------------------------------------
 # Corners and mismatch
 # -----------------------------------------------------------------------------
-corners: cosim
+corners: cosim layout-gds
 	for bench in $(ANALOG_BENCHES); do \
 	  for corner in tt slow fast; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
@@ -53,9 +57,21 @@ corners: cosim
 	done
 	$(SIGNOFF) sim $(CONFIG) comp_noise --corner tt --samples 0 --at temp=70
 
-mc:
+# The what-if draws the planned MIM mismatch on the nominal weights, so it
+# reruns dac_weights without mismatch after the mismatch runs.
+mc: layout-gds
 	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples $(SAMPLES)
 	$(SIGNOFF) sim $(CONFIG) comp_offset --corner slow --samples $(SAMPLES)
+	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples 0
+	$(PYTHON) measure/dnl_whatif.py $(WEIGHTS_TT)
+
+# -----------------------------------------------------------------------------
+# Corner crossings
+# -----------------------------------------------------------------------------
+# BENCH and CROSSING narrow the table to one bench or one crossing.
+crossings: cosim layout-gds
+	$(PYTHON) crossings/run_crossings.py $(addprefix --bench ,$(BENCH)) \
+	    $(addprefix --crossing ,$(CROSSING))
 
 # -----------------------------------------------------------------------------
 # Measurement code tests
@@ -66,13 +82,27 @@ test:
 # -----------------------------------------------------------------------------
 # Whole sign-off
 # -----------------------------------------------------------------------------
-signoff: cosim
+signoff: cosim layout-gds
 	$(SIGNOFF) run $(CONFIG)
+
+# -----------------------------------------------------------------------------
+# Capacitor array layout
+# -----------------------------------------------------------------------------
+# PYTHON_EXE must hold the klayout module.
+layout-gds:
+	$(PYTHON_EXE) layout/dac_array.py
+
+layout: layout-gds
+	$(SIGNOFF) run signoff/dac_array.toml
+	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) dac_step --corner slow --samples 0
+	@$(PYTHON) -c "import json; figures = json.load(open('$(BUILD)/signoff/dac_array/report.json'))['figures']; \
+	  print('dac_array area, one side: %.0f um2' % figures['dac_array.area_um2'])"
 
 # -----------------------------------------------------------------------------
 # Parts not built yet
 # -----------------------------------------------------------------------------
-layout model logic-flow:
+model logic-flow:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 logic: logic-bench logic-reset logic-flow

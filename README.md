@@ -38,6 +38,7 @@ reason.
 | worst DNL from bit weights at most 0.5 LSB (dnl_mismatch) | share at least 0.95 of 40 | 40 of 40; worst DNL 0.039 LSB | schematic | tt, 40 mismatch runs | dac_weights |
 | gain error from bit weights | none | +0.013 LSB (tt), +0.031 LSB (slow), -0.010 LSB (fast) | schematic | tt, slow, fast | dac_weights, `make corners` |
 | comparator offset shift below 0.5 LSB (offset_shift) | share at least 0.95 of 40 | 40 of 40; shift sigma 0.19 mV | schematic | slow, 40 mismatch runs | comp_offset |
+| top-plate droop difference between input levels over one conversion (hold_droop) | at most 0.1 LSB | 0.0017 LSB; t dips to -268 mV, 0.010 fC through the t switch below ground | schematic | fast | `signoff sim`, hold_droop |
 | comparator noise at 70 C, estimate from .noise (comp_noise) | at most 0.25 LSB rms | 0.061 LSB rms (worst, fast) | schematic | tt, slow, fast at 70 C | comp_noise |
 | untrimmed comparator offset sigma (offset_sigma, stretch) | at most 8 mV | 7.70 mV | schematic | tt, 40 mismatch runs | comp_offset |
 | SAR logic self-checking bench (logic_bench) | 0 failures | 0 | RTL | none | logic_tb |
@@ -64,7 +65,8 @@ make tt test
 |---|---|
 | `make tt` | whole converter on transistors at typical, 16 DC inputs, codes against ideal |
 | `make corners` | every analog testbench at typical, slow and fast |
-| `make mc` | the fixed-seed mismatch runs (DNL at typical, comparator offset at slow) |
+| `make mc` | the fixed-seed mismatch runs (DNL at typical, comparator offset at slow), then a what-if of the worst DNL over 40 draws at the planned MIM mismatch of 2.8 % over the square root of the area |
+| `make crossings` | each block's shortest testbench at the corner crossings of `crossings/crossings.toml`, tabled from signoff's own lines (`BENCH=` and `CROSSING=` narrow it) |
 | `make test` | tests of the measurement code |
 | `make logic` | SAR logic self-checking testbench and Icarus reset test, then the logic flow, which is not built yet and fails |
 | `make signoff` | `signoff run signoff/khusar.toml`, the whole sign-off |
