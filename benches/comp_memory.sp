@@ -128,6 +128,8 @@ if settled = 8*steps
   let memory_low_lsb  = (vecmax(trips[4,7]) - vecmin(trips[4,7]))/lsb
   echo "memory_high_lsb = $&memory_high_lsb"
   echo "memory_low_lsb = $&memory_low_lsb"
+  let memory_lsb = max(memory_high_lsb, memory_low_lsb)
+  echo "memory_lsb = $&memory_lsb"
 else
   echo "comp_memory: a decision was not read, so no figure is printed"
 end

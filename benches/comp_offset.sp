@@ -38,6 +38,14 @@ xcmp  inp inn clk outp outn vdd 0 comparator
 xls   outp outn dec vdig 0 level_shifter
 xff   0 dec 0 0 vdig vdig decq sky130_fd_sc_hd__dfxtp_1
 
+* wiring of dec in the converter
+cwdec dec   0 18f
+
+* The level shifter holds whatever state the operating point gives it, which
+* with both inputs low can be its metastable point. Each run therefore starts
+* with dec low, as after a decision for inn.
+.ic v(xls.qb)=0
+
 * ----------------------------------------------------------------------------
 * Top plates
 * ----------------------------------------------------------------------------
@@ -53,7 +61,7 @@ xcinn inn   0 sky130_fd_pr__cap_mim_m3_1 w=34.2 l=34.2
 
 .control
 set num_threads=1
-save v(clk) v(dec) v(outp) v(outn) v(xcmp.xa) v(xcmp.xb)
+save v(clk) v(dec) v(outp) v(outn)
 
 * ----------------------------------------------------------------------------
 * Search settings
@@ -76,34 +84,47 @@ let vdd_level  = @vdd[dc]
 let vdig_level = @vdig[dc]
 let out_high   = 0.9*vdd_level
 let out_low    = 0.1*vdd_level
+let dec_high   = 0.9*vdig_level
+let dec_low    = 0.1*vdig_level
 let clean      = 0
 let decision   = 0
+let last       = 0
 
 let decision_ns = vector(4)
 let found       = 0
 
 * ----------------------------------------------------------------------------
-* Each run stops once the outputs have decided
+* Each run stops once the decision has reached dec
 * ----------------------------------------------------------------------------
-* The latch nodes are at the rails by then, so the decision cannot turn.
-* A run that is still undecided ends with the first evaluation.
+* A decision for inp raises dec. One for inn leaves it low, so that run stops
+* at the outputs instead, which are at the rails by then. A run that is
+* still undecided ends with the first evaluation and reads dec as the logic
+* would at its clock edge. After a run that ended without a stop, ngspice
+* has been seen to stop the next one at its first point, so a run that
+* holds fewer than three points is repeated.
 let k = 0
 repeat 2
   let cm = cm_list[k]
-  stop when v(outp) > $&out_high when v(outn) < $&out_low
+  stop when v(dec) > $&dec_high
   stop when v(outn) > $&out_high when v(outp) < $&out_low
 
 * ----------------------------------------------------------------------------
 * Bracket ends
 * ----------------------------------------------------------------------------
-* Both ends must give clean, opposite decisions at the outputs within the
-* evaluation at both common modes (four in all), or no offset is printed.
+* Both ends must give clean, opposite decisions within the evaluation at both
+* common modes (four in all), or no offset is printed. The low end must leave
+* dec low with the outputs decided, and the high end must raise dec.
   let vp = cm - span/2
   let vn = cm + span/2
   alter @vinp[pwl] = [ 0 $&vp ]
   alter @vinn[pwl] = [ 0 $&vn ]
   tran 1n $&t_end 0 $&max_step
-  if v(outn)[length(v(outn))-1] - v(outp)[length(v(outp))-1] > 0.5*vdd_level
+  if length(time) < 3
+    destroy all
+    tran 1n $&t_end 0 $&max_step
+  end
+  let last = length(v(dec)) - 1
+  if v(dec)[last] < dec_low and v(outn)[last] - v(outp)[last] > 0.5*vdd_level
     let clean = clean + 1
   end
   destroy all
@@ -113,7 +134,11 @@ repeat 2
   alter @vinp[pwl] = [ 0 $&vp ]
   alter @vinn[pwl] = [ 0 $&vn ]
   tran 1n $&t_end 0 $&max_step
-  if v(outp)[length(v(outp))-1] - v(outn)[length(v(outn))-1] > 0.5*vdd_level
+  if length(time) < 3
+    destroy all
+    tran 1n $&t_end 0 $&max_step
+  end
+  if v(dec)[length(v(dec))-1] > dec_high
     let clean = clean + 1
   end
   destroy all
@@ -121,10 +146,10 @@ repeat 2
 * ----------------------------------------------------------------------------
 * Bisection
 * ----------------------------------------------------------------------------
-* The decision is the sign of xa - xb at the end of the run. An input within
-* tens of uV of the trip point may not have reached the outputs by the end
-* of the evaluation, and with both outputs still near 0 V their difference
-* would follow the output inverters' own mismatch.
+* The decision is dec at the end of the run, high for inp. An input too
+* close to the trip point to resolve within the evaluation leaves dec low,
+* as the logic would read it, but at the slow corner that window is far
+* below the 20 uV resolution of the search.
   let lo = -span
   let hi = span
   repeat $&steps
@@ -134,8 +159,12 @@ repeat 2
     alter @vinp[pwl] = [ 0 $&vp ]
     alter @vinn[pwl] = [ 0 $&vn ]
     tran 1n $&t_end 0 $&max_step
-    let decision = v(xcmp.xa)[length(v(xcmp.xa))-1] - v(xcmp.xb)[length(v(xcmp.xb))-1]
-    if decision > 0
+    if length(time) < 3
+      destroy all
+      tran 1n $&t_end 0 $&max_step
+    end
+    let decision = v(dec)[length(v(dec))-1]
+    if decision > 0.5*vdig_level
       let hi = mid
     else
       let lo = mid
@@ -166,6 +195,10 @@ repeat 2
   alter @vinp[pwl] = [ 0 $&vp0 $&t_step1 $&vp0 $&t_step1_end $&vp1 $&t_step2 $&vp1 $&t_step2_end $&vp2 ]
   alter @vinn[pwl] = [ 0 $&vn0 $&t_step1 $&vn0 $&t_step1_end $&vn1 $&t_step2 $&vn1 $&t_step2_end $&vn2 ]
   tran 1n $&t_long 0 $&max_step
+  if length(time) < 3
+    destroy all
+    tran 1n $&t_long 0 $&max_step
+  end
 
   let level     = 0.5*vdig_level
   let t_clock2  = -1

@@ -5,7 +5,9 @@
 
 * restore
 * Low threshold because its gate drive is only vrefp. It restores the plates
-* while sampling alone, so the narrowest device that settles 4 Cu is used.
+* while sampling alone, so it is kept narrow. The largest plate is b3 with
+* 8 Cu, which at slow it brings to within 1 mV of vrefp in about 1.7 us of
+* the 2.22 us sampling phase.
 xup    y  a  vrefp  vrefp  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
 * fall
