@@ -31,7 +31,7 @@ SAMPLES   ?= 40
 PYTHON    ?= python3
 PYTHON_EXE ?= python3
 
-ANALOG_BENCHES := adc_dc dac_step dac_weights comp_offset comp_noise hold_droop
+ANALOG_BENCHES := adc_dc adc_mid dac_step dac_weights comp_offset comp_memory comp_noise hold_droop
 WEIGHTS_TT     := $(BUILD)/signoff/khusar.sim.dac_weights/spec/dac_weights/tt/dac_weights.txt
 
 .PHONY: all tt corners mc crossings test cosim logic logic-bench logic-reset logic-flow layout layout-gds model signoff

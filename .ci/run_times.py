@@ -3,7 +3,8 @@
 # run_times.py  --  time of each bench's runs in a sign-off folder
 # =============================================================================
 """Prints, for each bench of a signoff run folder, the number of runs and
-their summed and longest time. A run's time is the span of its folder's file
+their summed and longest time, first for the clean runs and then for each
+planted fault's reruns. A run's time is the span of its folder's file
 times, from the deck written to the last log line, and each ngspice run has
 one thread, so on an idle core it is the run's CPU time."""
 
@@ -26,23 +27,34 @@ def main(arguments):
     if len(arguments) != 1:
         print("usage: run_times.py build/signoff/NAME", file=sys.stderr)
         return 2
-    spec = Path(arguments[0]) / "spec"
+    folder = Path(arguments[0])
+    spec = folder / "spec"
     if not spec.is_dir():
         print(f"run_times: no spec folder in {arguments[0]}", file=sys.stderr)
         return 1
 
     benches = defaultdict(list)
-    for folder in run_folders(spec):
-        bench = folder.relative_to(spec).parts[0]
-        benches[bench].append(span(folder))
+    for run in run_folders(spec):
+        bench = run.relative_to(spec).parts[0]
+        benches[bench].append(span(run))
+    faults = folder / "faults"
+    if faults.is_dir():
+        for run in run_folders(faults):
+            parts = run.relative_to(faults).parts
+            if "spec" in parts:
+                bench = parts[parts.index("spec") + 1]
+                benches[f"{bench} ({parts[0]})"].append(span(run))
     if not benches:
         print(f"run_times: no runs in {spec}", file=sys.stderr)
         return 1
 
-    print(f"{'bench':<16}{'runs':>6}{'total s':>10}{'longest s':>11}")
+    width = max(16, max(len(name) for name in benches) + 2)
+    print(f"{'bench':<{width}}{'runs':>6}{'total s':>10}{'longest s':>11}")
     for bench in sorted(benches, key=lambda name: -sum(benches[name])):
         times = benches[bench]
-        print(f"{bench:<16}{len(times):>6}{sum(times):>10.0f}{max(times):>11.1f}")
+        print(f"{bench:<{width}}{len(times):>6}{sum(times):>10.0f}{max(times):>11.1f}")
+    total = sum(sum(times) for times in benches.values())
+    print(f"{'all':<{width}}{sum(len(t) for t in benches.values()):>6}{total:>10.0f}")
     return 0
 
 

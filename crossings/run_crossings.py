@@ -7,6 +7,7 @@ tables what signoff printed. The verdicts are signoff's own lines, copied."""
 
 import argparse
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -14,8 +15,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/crossings.toml"
 TABLE = ROOT / "build" / "crossings" / "table.md"
 
+# comp_noise is left out: its row runs it at 70 C whatever the crossing, so
+# the comparator is crossed with the offset search and the memory bench.
 BENCHES = {
-    "comp_noise": "comparator",
+    "comp_offset": "comparator",
+    "comp_memory": "comparator",
     "dac_step": "DAC and drivers",
     "hold_droop": "hold",
     "adc_mid": "whole converter",
@@ -34,7 +38,9 @@ CROSSINGS = {
 # One run
 # -----------------------------------------------------------------------------
 def run(bench, crossing):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--samples", "0"]
+    out = f"build/crossings/{bench}.{crossing}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--samples", "0",
+               "--out", out]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = result.stdout.splitlines()
     figures = [line.split(":", 1)[1].strip() for line in lines
@@ -57,22 +63,25 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bench", action="append", choices=list(BENCHES))
     parser.add_argument("--crossing", action="append", choices=list(CROSSINGS))
+    parser.add_argument("--jobs", type=int, default=4,
+                        help="runs at once, one ngspice thread each")
     arguments = parser.parse_args()
     benches = arguments.bench or list(BENCHES)
     crossings = arguments.crossing or list(CROSSINGS)
 
     table = ["| Block | Bench | Crossing | Signoff says | Figures |",
              "|---|---|---|---|---|"]
+    cases = [(bench, crossing) for bench in benches for crossing in crossings]
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(lambda case: run(*case), cases))
     failed = 0
-    for bench in benches:
-        for crossing in crossings:
-            print(f"--- {bench} at {crossing} ({CROSSINGS[crossing]})", flush=True)
-            status, figures, rows = run(bench, crossing)
-            failed |= status != 0
-            for line in rows:
-                print(line)
-            table.append(f"| {BENCHES[bench]} | {bench} | {crossing} | "
-                         f"{cell('<br>'.join(rows))} | {cell('; '.join(figures))} |")
+    for (bench, crossing), (status, figures, rows) in zip(cases, results):
+        print(f"--- {bench} at {crossing} ({CROSSINGS[crossing]})", flush=True)
+        failed |= status != 0
+        for line in rows:
+            print(line)
+        table.append(f"| {BENCHES[bench]} | {bench} | {crossing} | "
+                     f"{cell('<br>'.join(rows))} | {cell('; '.join(figures))} |")
 
     TABLE.parent.mkdir(parents=True, exist_ok=True)
     TABLE.write_text("\n".join(table) + "\n")

@@ -5,8 +5,9 @@
 Design notes
 ============
 
-Each failure met while building the first cut is kept here with its cause and
-its fix. All runs are schematic simulations unless a note says otherwise.
+Each failure met while building the converter is kept here with its cause and
+its fix. All runs are schematic simulations unless a note says otherwise; a
+note on the drawn array says when its run used the extracted netlist.
 
 1 Capacitor array and drivers
 -----------------------------
@@ -38,6 +39,28 @@ MIM mismatch in the kit model is far below the planned figure
    0.039 LSB (signoff run, schematic). The array is sized for the planned
    figure and is not made smaller on the strength of the model.
 
+x brought out across the vss line of the array
+   In the first drawing x left the array over the bottom-plate line of vss,
+   which added about 15 fF from x to ground and moved the LSB weights of
+   the extracted array. Fix: x leaves at the top edge over a line of its
+   own, away from t and from the vss lines.
+
+Top-up sized on the schematic estimate
+   With the wiring of t taken from the extracted array in place of the
+   schematic's estimated loads, the top-up of 1.25 by 1.25 µm left the gain
+   error off centre between the corners. It was recentred on the extracted
+   parasitic of t at 1.15 by 1.15 µm: gain error +0.011 (tt), +0.055 (slow)
+   and -0.042 LSB (fast) (dac_weights, extracted array).
+
+Top plate below ground when the MSB plate falls
+   When the 64-unit plate falls, the plates still held high follow t on the
+   weak restore devices of their drivers, and t undershoots for 10 to
+   100 ns: -522 mV at slow with the schematic array, -374 mV with the
+   extracted one (adc_dc t_min_mv, ``make corners``). This is not mended: the
+   hold droop bench takes t through the undershoot, and the t switch passes
+   0.007 fC while t is below ground (0.0005 LSB, hold_droop at fast,
+   extracted array).
+
 2 SAR logic and cosimulation
 ----------------------------
 
@@ -58,6 +81,12 @@ One logic instance a simulation
    The C++ shim that vlnggen compiles into every library keeps its state in
    static storage, so one simulation can hold only one instance of the logic.
    Every deck holds exactly one converter.
+
+Cosimulated logic keeps its state across a second run
+   A deck that runs tran twice (adc_kick: once with the comparator held in
+   reset, once with ideal decisions) found the logic where the first run
+   had left it, because the d_cosim instance is not rebuilt between runs.
+   The deck calls ngspice's reset between the runs.
 
 3 Comparator and level shifter
 ------------------------------
@@ -89,3 +118,58 @@ Offset search 28 mV off at slow after the tail change
    point the slower comparator had not resolved by then, so the search ran to
    one end. Fix: the bench evaluates for half a clock period (1.11 µs), as the
    converter does, and then prints 0.02 mV.
+
+MSB of codes 127 and 128 decided by the solver at fast and 0.75 V
+   adc_dc at fast with vdd at 0.75 V converted code centre 127 as 128 and 128
+   as 127, though the sampled difference was exact and the comparator alone
+   decided both inputs correctly from reset. Converted singly each input came
+   out exact. Cause: at ngspice's default relative tolerance the error in the
+   charge on the floating top plates, carried over 16 conversions, reached
+   the 2.7 mV that decides the MSB. Fix: the whole-converter benches run at
+   reltol 1e-4. At fast, 0.75 V, their 16 codes equal those of a 1e-5 run
+   (82 s against 142 s a run), and adc_mid holds codes 127 and 128 exact
+   after full-scale inputs of the opposite sign.
+
+Decision time at slow
+   Judged at dec, the decision at slow and 0.35 V common mode for 0.1 LSB
+   took 933 ns of the 1111 ns evaluation. Three causes: a 0.42 by 4 µm tail
+   dropped 15 mV in triode, a fifth of the pair's weak-inversion current;
+   regular reset devices took up to 370 ns to clear da with mismatch, while
+   the precharge pulled the latch against drivers still on, and once flipped
+   the held decision; and the 3 by 1 µm cross-coupled NMOS loaded xa and xb.
+   Fix: tail 0.42 by 2 µm (about 1.7 µA at fast near 0 V, which keeps the
+   kickback fix), lvt reset devices, drivers 3.5 by 0.5 µm and cross-coupled
+   NMOS 1.5 by 0.5 µm. The decision now takes 651 ns at slow, 70 ns at
+   typical and 21 ns at fast (comp_offset), and the offset sigma over 40
+   runs stays under 8 mV (7.78 mV at slow).
+
+Level shifter at its metastable point in the offset search
+   With both comparator outputs low at the operating point, the level
+   shifter could start at its metastable point and give dec a false edge.
+   comp_offset sets the shifter's state with an initial condition, as after
+   a decision for inn.
+
+Runs that stopped at their first point
+   After a transient that ended without meeting its stop condition, ngspice
+   was seen to stop the next one at its first point. comp_offset repeats a
+   run that holds fewer than three points.
+
+Decision read a few µV below ground
+   comp_memory first counted a decision as read only when dec was at or
+   above 0 V, and a low dec settles a few µV below ground, so a valid low
+   decision counted as missing. A decision now counts as read when dec is
+   above -0.5 V, the -1 that marks a failed measurement being far below.
+
+Comparator memory at slow
+   comp_memory found a trip point 2.2 mV off after a 40 LSB decision of the
+   opposite sign at slow and 0.35 V common mode, 0.80 LSB of memory, against
+   0.001 LSB at typical and fast. Cause: the sources sa and sb of the
+   cross-coupled NMOS float in reset and charge back only by subthreshold
+   current through those devices, so after a large decision one was still
+   over 100 mV above the other at the next clock and the latch started with
+   the old decision. Fix: a minimum lvt device shorts sa and sb while clkb is
+   high. Memory is now 0.0013 LSB at slow, 0.0004 LSB at typical and at fast
+   with 0.75 V; the decision time at slow is unchanged at 651 ns. Precharging
+   sa and sb to vdd also removed the memory, but made the drivers start from
+   vdd and cost 50 ns at slow. The missing short is kept as a planted fault
+   that decision_memory catches.

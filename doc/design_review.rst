@@ -11,12 +11,11 @@ design review of the architecture, sections 1 to 6), and three cases in a
 second review of the plan. Each has the failing case, its severity, the fix
 or the reason for none, and the run that covers it with its present result.
 
-Unless a line says otherwise, results come from the whole sign-off run
-``signoff run signoff/khusar.toml`` of 2026-12-24 on the schematic (no block
-is drawn yet, so no result comes from an extracted layout). Gain errors at
-slow and fast come from ``make corners`` runs of the same day
-(``signoff sim signoff/khusar.toml dac_weights --corner C --samples 0``),
-also on the schematic.
+Results in the first three tables come from ``make corners`` and ``make mc``
+of 2026-12-25 (doc/corners.rst records both), unless a line names another
+run. Every run simulates the schematic of the sample switch, drivers,
+comparator and level shifter; benches that hold the DAC array (adc_dc,
+adc_mid, dac_step, dac_weights, hold_droop) simulate its extracted layout.
 
 1 First review of the architecture
 ----------------------------------
@@ -39,9 +38,9 @@ also on the schematic.
        vrefp port), so x stays between 0 and 0.7 V and its level drops out
        of every decision.
      - adc_dc converts codes 30 and 225 at tt, slow and fast: both exact at
-       every corner. x_min_mv is -25.3 (tt), -21.3 (slow) and -25.1 (fast).
-       hold_droop takes x from 0.7 V to -50 mV at fast 70 C and prints a
-       droop difference of 0.0017 LSB (row hold_droop, at most 0.1).
+       every corner. x_min_mv is -17 (tt), -13 (slow) and -26 (fast).
+       hold_droop takes x from 0.7 V to -36 mV at fast 70 C and prints a
+       droop difference of 0.0021 LSB (row hold_droop, at most 0.1).
    * - eoc_clocks without margin
      - Timed as a time from the sampling edge, 1 ns of output delay reads
        9.0005 clocks, over the limit of 9.
@@ -56,7 +55,7 @@ also on the schematic.
        gives ENOB 7.22 at -0.5 dBFS, under the 7.3-bit median.
      - degrades margin on the binding row
      - The comparator is designed for 0.12 LSB at 70 C.
-     - comp_noise at 70 C: 0.058 (tt), 0.057 (slow), 0.061 LSB rms (fast),
+     - comp_noise at 70 C: 0.063 (tt), 0.061 (slow), 0.068 LSB rms (fast),
        an estimate from .noise (see case 3 below). The model's ENOB runs are
        not built yet and are listed in signoff/pending.
    * - Cp of Cu/16 with no room for the pair
@@ -65,27 +64,30 @@ also on the schematic.
      - breaks dc_codes
      - Cu is 300 fF; the top-plate parasitic of t is topped up to Cu/16 with
        a MIM that tracks Cu, leaving about 8 fF for the pair.
-     - dac_weights gain_error_lsb from the measured weights: +0.013 (tt),
-       +0.031 (slow), -0.010 (fast); over 40 mismatch runs at tt it lies
-       between +0.012 and +0.015. adc_dc codes 2 and 253 are exact at every
-       corner. comp_offset offset sigma over 40 runs: 7.70 mV at tt (stretch
-       row offset_sigma, at most 8), 7.81 mV at slow (make mc).
+     - dac_weights gain_error_lsb from the measured weights of the
+       extracted array, with the top-up resized on its parasitic of t:
+       +0.011 (tt), +0.055 (slow), -0.043 (fast); over 40 mismatch runs at
+       tt it lies between +0.010 and +0.013. adc_dc codes 2 and 253 are
+       exact at every corner. comp_offset offset sigma over 40 runs: 7.78 mV
+       at slow (``make mc``; stretch row offset_sigma, at most 8), 7.60 mV at
+       tt and 7.44 mV at fast (``signoff sim``, 40 samples).
    * - Charge injection differs between the sides at the ends
      - At code 2 the two sampling switches turn off at 1.27 V and 0.42 V of
        overdrive; a long 0.42 by 1 µm switch leaves 0.22 LSB.
      - degrades margin
      - The top-plate switch is 0.42 by 0.6 µm (0.25 µm² of gate).
      - adc_dc codes 2 and 253 exact at tt, slow and fast. hold_droop at
-       fast 70 C: 0.0017 LSB of droop difference between levels over the
-       hold. t dips to -268 mV after a falling plate, and the t switch
-       passes 0.010 fC while t is below ground (0.0008 LSB).
+       fast 70 C: 0.0021 LSB of droop difference between levels over the
+       hold. t dips to -217 mV after a falling plate, and the t switch
+       passes 0.007 fC while t is below ground (0.0005 LSB).
    * - Offset shift from current-factor mismatch at short L
      - A 1 by 0.35 µm pair has a shift sigma of about 4 mV against the
        2.7 mV limit, so about half of 40 runs pass.
      - breaks offset_shift
      - The input pair is 4 by 1 µm (lvt), in the L of 1 µm bins.
      - comp_offset at slow over 40 runs: 40 of 40 pass (share 1.0), shift
-       sigma 0.19 mV, largest shift 0.43 mV.
+       sigma 0.26 mV, largest shift 0.55 mV. At fast, where no row is set,
+       the shift sigma is 3.8 mV (section 4).
 
 2 Second review of the plan
 ---------------------------
@@ -124,10 +126,13 @@ also on the schematic.
        simulates the extracted netlist, with mismatch on every MIM unit, once
        the array is drawn; the model's ENOB runs take their weights from that
        run. The rule stands in the headers of both benches.
-     - Not built yet: the drawn array, the model and its weight run. Listed
-       in signoff/pending (dac_array_layout, extracted_settle,
-       extracted_ratios, model_sine). dac_settle is met on the schematic
-       only: 213 ns at slow.
+     - The array is drawn (layout/dac_array.py) and every bench that holds
+       it simulates the extracted netlist, which keeps one MIM per drawn
+       unit. The shield holds t-x coupling to 0.67 fF; a route of x laid
+       over t (the planted fault dac_x_over_t) raises it to 8.8 fF and the
+       array's own row dac_ratios catches it. dac_settle on the extracted
+       array: 228.1 ns at slow. The model and its weight run are not built
+       yet (signoff/pending, model_sine).
    * - Noise bench with no valid operating point or bandwidth
      - .noise of a comparator held in evaluation linearises a settled latch,
        and the stop frequency alone decides whether 0.25 LSB is met
@@ -138,9 +143,9 @@ also on the schematic.
        mode, reads the pair's output current noise, and weights the input
        density by sinc²(πfT), which is density/(2T) for white noise. It does
        this at 0.35 V and near 0 V and prints the worse value.
-     - comp_noise at 70 C: T is 57.7 and 37.8 ns (tt), 151.9 and 79.6 ns
-       (slow), 24.4 and 19.3 ns (fast) at 0.35 V and near 0 V; the worse
-       noise is 0.058, 0.057 and 0.061 LSB rms. It is an estimate: ngspice
+     - comp_noise at 70 C: T is 31.8 and 18.6 ns (tt), 91.7 and 39.8 ns
+       (slow), 12.7 and 9.5 ns (fast) at 0.35 V and near 0 V; the worse
+       noise is 0.063, 0.061 and 0.068 LSB rms. It is an estimate: ngspice
        has no periodic noise analysis, and latch noise after T is not
        counted.
 
@@ -150,4 +155,133 @@ also on the schematic.
 Comparator kickback at fast, found by adc_dc (codes 2, 19, 30, 225, 236 and
 253 one LSB inward with a wide tail), is kept in the design notes with its
 cause and fix; with the current-limited tail all 16 codes are exact at every
-corner.
+corner. Later failures met while drawing the array and repairing the first
+cut are kept there too.
+
+4 Review of the first cut
+-------------------------
+
+The first cut was reviewed by running the landed project (``signoff sim`` on
+single benches, a clean-clone CI run, copies of decks with more nodes saved)
+and by reading its netlists. The runs named below are of 2026-12-25 on the
+present design: schematic sample switch, drivers, comparator and level
+shifter, and the extracted DAC array wherever a bench holds the array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 10 22 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, present result
+   * - MSB decided by the solver at fast, hot and low supply
+     - adc_dc at fast, 0.75 V converted code centres 127 and 128 the wrong
+       way round and still met dc_codes (1 LSB); with reltol 1e-5 its codes
+       were exact.
+     - hides the converter's real margin
+     - The whole-converter benches run at reltol 1e-4, and
+       ``--at tight=1`` runs them at 1e-5. adc_mid converts a quarter LSB
+       either side of mid-scale, each right after full scale of the other
+       sign, and is a row of the project's own (mid_codes, at most 0) at the
+       three corners and at fast with 0.75 V (mid_codes_low_supply).
+     - adc_dc at fast, 0.75 V: 16 codes exact at reltol 1e-4 and equal to
+       those of the 1e-5 run (``signoff sim ... adc_dc --corner fast --at
+       vdd=0.75``, with and without ``--at tight=1``). adc_mid: 0 LSB at
+       tt, slow and fast and at fast with 0.75 V (``make corners`` and
+       ``signoff sim ... adc_mid --corner fast --at vdd=0.75``), and at all
+       six crossings. adc_kick, run once outside CI from
+       review/khusar_review.toml, saves the comparator's nodes over
+       conversions 7 to 10 and repeats them with the comparator held in
+       reset and ideal decisions: the top-plate difference left by the
+       comparator is at most 0.0009 LSB (tt), 0.0005 LSB (slow) and
+       0.0008 LSB (fast, 0.75 V), against 0.1 LSB. The latch, drain and
+       output differences at each clock are at most 0.008 mV, so the
+       shifter's held state does not load the outputs unevenly. The tail
+       node starts each evaluation anywhere over 262 to 347 mV, with no
+       effect on the plates left. The plates move up to 0.54 LSB late in
+       an evaluation (fast, 0.75 V), after the latch has decided, and that
+       move is gone by the next decision.
+   * - Decision time not measured
+     - comp_offset judged the sign of xa - xb, long before the outputs
+       resolve; at slow the outputs crossed vdd/2 933 ns after the clock
+       for 0.1 LSB, in a 1111 ns evaluation.
+     - breaks function at slow if the flop misses the decision
+     - comp_offset judges each decision at dec, after the level shifter,
+       and prints decision_ns for 0.1 LSB of both signs at both common
+       modes. Row of the project's own decision_time, at most 740 ns,
+       leaving a third of the evaluation for setup and margin. The
+       comparator was made faster at slow (design notes, "Decision time at
+       slow") with the current-limited tail kept.
+     - decision_ns 70 (tt), 651 (slow), 21 ns (fast) (comp_offset,
+       ``make corners``); over the 40 mismatch runs at slow 591 to 732 ns
+       (``make mc``). Kickback codes at fast: adc_dc exact at every corner.
+   * - Level shifter and drive left out of the power figure
+     - power_nw counted vdd and vrefp only; the shifter took 20.9 nW from
+       vdig and the kit buffers 61 nW.
+     - understates a row
+     - The level shifter has its own supply in the fixture and is counted
+       in power_nw (shift_nw printed alone); the drive of the sampling
+       switches, comparator clock and plate drivers is printed as
+       drive_nw, a separate figure stated in the README.
+     - adc_dc at tt: power_nw 126.6 nW (limit 250), of which shift_nw
+       20.6 nW; drive_nw 60.8 nW (``make corners``).
+   * - MIM mismatch six times smaller in the model than in the plan
+     - 0.47 % against 2.8 % over the square root of the area in µm², so
+       dnl_mismatch's 40 of 40 says little about a pessimistic process.
+     - understates a risk
+     - Rows stay on the simulated model. ``make mc`` also prints the worst
+       DNL over the same 40 draws with unit errors at 2.8 %/sqrt(area),
+       computed from the measured nominal weights by the project's own DNL
+       code, and says that it is a what-if.
+     - ``make mc``: 40 of 40 runs within 0.5 LSB on the kit's model (worst
+       DNL 0.095 to 0.124 LSB, extracted array at tt); the what-if at
+       2.8 %/sqrt(area) gives a worst DNL of 0.265 LSB, 40 of 40 draws
+       within 0.5 LSB (seed 2800).
+   * - Top plate below ground
+     - When the MSB plate falls, the plates still held high follow t on
+       their weak restore devices and t undershoots to about -0.24 V for 10
+       to 100 ns.
+     - may leak charge through the off switch
+     - adc_dc prints t_min_mv beside x_min_mv, and hold_droop takes t
+       through the undershoot at fast, 70 C and counts the charge through
+       the t switch while t is below ground.
+     - t_min_mv from adc_dc: -316 (tt), -374 (slow), -281 mV (fast) on the extracted array (``make corners``). hold_droop
+       at fast: droop difference 0.0021 LSB (row hold_droop, at most
+       0.1), charge below ground 0.007 fC; at the six crossings the
+       droop is at most 0.0021 LSB.
+   * - Comments that disagreed with their devices
+     - dac_driver's restore device was said to settle 4 Cu where b3 carries
+       8 Cu; the comparator pair's gate was given as 8 fF, which holds only
+       in reset.
+     - misleads the next designer
+     - Comments corrected: the restore device brings b3 (8 Cu) to within
+       1 mV of vrefp in about 1.7 µs at slow; the pair's gate is about 8 fF
+       in reset and 33 fF of oxide when inverted.
+     - Read in spice/dac_driver.spice and spice/comparator.spice.
+   * - CI time
+     - A clean-clone CI run took 14 minutes and 87 CPU minutes, most of it
+       comp_offset's 80 runs at about 80 s each.
+     - CI over budget once the model lands
+     - Each offset search run stops once the decision reaches dec or the
+       outputs settle, so a run lasts about 3 s. CI prints each bench's run
+       count and time from its run folders.
+     - comp_offset: 41 runs in 118 s at slow (``make mc``). The CI
+       log prints the run count and time of every bench and fault rerun.
+   * - Over-range input printed a wrong ideal code
+     - ``make tt VIN=0.75`` printed "ideal 265" beside code 255.
+     - misleads the user
+     - The ideal code is clipped to 0 to 255.
+     - tests/test_adc_codes.py checks the clipped ideal codes for inputs of
+       ±0.75 V.
+
+Found in the same review, by comp_memory (a row of the project's own,
+decision_memory, at most 0.1 LSB): the comparator kept 0.80 LSB of memory at
+slow, fixed by shorting the latch sources in reset (design notes,
+"Comparator memory at slow"); the missing short is the planted fault
+comparator_no_equalizer, which the row catches at slow (0.80 LSB). Also
+found, and not a row: at fast the offset shift over the common-mode range has
+a sigma of 3.8 mV over 40 runs (half of them over 0.5 LSB); the locked
+offset_shift row is set at slow only, where 40 of 40 pass. The first cut's
+comparator showed 4.1 mV at fast in the same bench.

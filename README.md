@@ -22,29 +22,45 @@ through inverters between vrefp and vrefn.
 
 ## 1 Results
 
-All figures are from the transistor schematic (no block is drawn yet, so
-none comes from an extracted layout) and were made by the whole sign-off run
-`signoff run signoff/khusar.toml` of 2026-12-24, except where the run column
-names another. Rows not yet measured are listed in `signoff/pending` with the
-reason.
+Figures come from `make corners`, `make mc` and `make layout` of 2026-12-25
+(recorded with their logs' figures in doc/corners.rst), except where the run
+column names another. The View column says what was simulated: "extracted
+array" means the DAC array's extracted layout with the schematic of every
+other block; "schematic" means no drawn block is in the bench. signoff labels
+its row lines "met on the schematic" in both cases. Rows not yet measured are
+listed in `signoff/pending` with the reason.
 
 | Figure | Limit | Result | View | Corner | Run |
 |---|---|---|---|---|---|
-| 16 DC codes, worst error (dc_codes_tt, dc_codes) | at most 1 LSB | 0 LSB at every corner | schematic | tt, slow, fast | adc_dc |
-| start to end of conversion (eoc_clocks) | at most 9 clocks | 9 clocks | schematic | tt, slow, fast | adc_dc |
-| analog and reference power at 50 kS/s (power) | at most 250 nW | 105 nW | schematic | tt | adc_dc |
-| lowest LSB node voltage (x_min_mv) | none | -25.3 mV (tt), -21.3 mV (slow), -25.1 mV (fast) | schematic | tt, slow, fast | adc_dc |
-| MSB step settled to 0.25 LSB (dac_settle) | at most 1100 ns, extracted array | 213 ns, schematic array only | schematic | slow | dac_step |
-| worst DNL from bit weights at most 0.5 LSB (dnl_mismatch) | share at least 0.95 of 40 | 40 of 40; worst DNL 0.039 LSB | schematic | tt, 40 mismatch runs | dac_weights |
-| gain error from bit weights | none | +0.013 LSB (tt), +0.031 LSB (slow), -0.010 LSB (fast) | schematic | tt, slow, fast | dac_weights, `make corners` |
-| comparator offset shift below 0.5 LSB (offset_shift) | share at least 0.95 of 40 | 40 of 40; shift sigma 0.19 mV | schematic | slow, 40 mismatch runs | comp_offset |
-| top-plate droop difference between input levels over one conversion (hold_droop) | at most 0.1 LSB | 0.0017 LSB; t dips to -268 mV, 0.010 fC through the t switch below ground | schematic | fast | `signoff sim`, hold_droop |
-| comparator noise at 70 C, estimate from .noise (comp_noise) | at most 0.25 LSB rms | 0.061 LSB rms (worst, fast) | schematic | tt, slow, fast at 70 C | comp_noise |
-| untrimmed comparator offset sigma (offset_sigma, stretch) | at most 8 mV | 7.70 mV | schematic | tt, 40 mismatch runs | comp_offset |
+| 16 DC codes, worst error (dc_codes_tt, dc_codes) | at most 1 LSB | 0 LSB at every corner | extracted array | tt, slow, fast | adc_dc, `make corners` |
+| codes 127 and 128 after full scale of the other sign (mid_codes, mid_codes_low_supply) | 0 LSB | 0 LSB at every corner and at 0.75 V | extracted array | tt, slow, fast; 0.75 V at each | adc_mid, `make corners` |
+| start to end of conversion (eoc_clocks) | at most 9 clocks | 9 clocks | extracted array | tt, slow, fast | adc_dc, `make corners` |
+| analog, reference and level-shifter power at 50 kS/s (power) | at most 250 nW | 126.6 nW, of which level shifter 20.6 nW | extracted array | tt | adc_dc, `make corners` |
+| drive of sampling switches, comparator clock and plate drivers from vdig (drive_nw) | none | 60.8 nW (tt), 46.8 nW (slow), 83.3 nW (fast) | extracted array | tt, slow, fast | adc_dc, `make corners` |
+| lowest top plate and LSB node (t_min_mv, x_min_mv) | none | -316 and -17 mV (tt), -374 and -13 mV (slow), -281 and -26 mV (fast) | extracted array | tt, slow, fast | adc_dc, `make corners` |
+| MSB step settled to 0.25 LSB (dac_settle) | at most 1100 ns | 228.1 ns | extracted array | slow | dac_step, `make corners` |
+| worst DNL from bit weights at most 0.5 LSB (dnl_mismatch) | share at least 0.95 of 40 | 40 of 40; worst DNL 0.095 to 0.124 LSB | extracted array | tt, 40 mismatch runs | dac_weights, `make mc` |
+| worst DNL at the planned MIM mismatch of 2.8 %/sqrt(area), a what-if | none | 0.265 LSB, 40 of 40 within 0.5 LSB | extracted array, nominal weights | tt | measure/dnl_whatif.py, `make mc` |
+| gain error from bit weights | none | +0.011 LSB (tt), +0.055 LSB (slow), -0.043 LSB (fast) | extracted array | tt, slow, fast | dac_weights, `make corners` |
+| worst bit weight against 64 to 1 (dac_ratios) | at most 0.1 LSB | 0.045 to 0.057 LSB | extracted array alone | tt, slow, fast | dac_caps, `make layout` |
+| DAC array DRC (Magic and KLayout) and LVS (netgen) | clean | no violation; 24 devices and 10 ports match | layout | none | `make layout` |
+| DAC array area | none | 124.60 by 104.65 µm, 13,039 µm² a side, 26,079 µm² for both sides | layout | none | `make layout` |
+| top-plate droop difference between input levels over one conversion (hold_droop) | at most 0.1 LSB | 0.0021 LSB; 0.007 fC through the t switch while t is below ground | extracted array | fast | hold_droop, `make corners` |
+| comparator decision at dec for 0.1 LSB (decision_time) | at most 740 ns | 69.7 ns (tt), 651.5 ns (slow), 21.3 ns (fast) | schematic | tt, slow, fast | comp_offset, `make corners` |
+| comparator trip point after earlier decisions (decision_memory) | at most 0.1 LSB | 0.0004 LSB (tt, fast), 0.0013 LSB (slow) | schematic | tt, slow, fast | comp_memory, `make corners` |
+| comparator offset shift below 0.5 LSB (offset_shift) | share at least 0.95 of 40 | 40 of 40; shift sigma 0.26 mV | schematic | slow, 40 mismatch runs | comp_offset, `make mc` |
+| untrimmed comparator offset sigma (offset_sigma, stretch) | at most 8 mV | 7.78 mV (slow), 7.60 mV (tt), 7.44 mV (fast) | schematic | 40 mismatch runs at each | comp_offset, `make mc` (slow), `signoff sim --samples 40` (tt, fast) |
+| comparator noise at 70 C, estimate from .noise (comp_noise) | at most 0.25 LSB rms | 0.068 LSB rms (worst, fast) | schematic | tt, slow, fast at 70 C | comp_noise, `make corners` |
 | SAR logic self-checking bench (logic_bench) | 0 failures | 0 | RTL | none | logic_tb |
 | outputs unknown after reset (logic_reset) | 0 outputs | 0 | RTL | none | logic_reset |
 | model ENOB (enob_mismatch, enob_tt), model against transistors (model_agreement) | 7.3 bits in 21 of 40 draws; 7.7 bits; 1 LSB | not measured: model not built | | | |
 | routed logic slack and violations (logic_setup_slack, logic_hold_slack, logic_route) | at least 0 ns; 0 | not measured: flow not built | | | |
+
+The crossings of the specification's ranges (slow and cold, fast and hot at
+0.75 V, devices against passives, and the two supplies crossed) are tabled in
+doc/corners.rst from `make crossings`: every row is met at each of them.
+
+![DAC array, one side](doc/img/dac_array.png)
 
 ## 2 Getting started
 
@@ -66,6 +82,7 @@ make tt test
 | `make tt` | whole converter on transistors at typical, 16 DC inputs, codes against ideal |
 | `make corners` | every analog testbench at typical, slow and fast |
 | `make mc` | the fixed-seed mismatch runs (DNL at typical, comparator offset at slow), then a what-if of the worst DNL over 40 draws at the planned MIM mismatch of 2.8 % over the square root of the area |
+| `make layout` | draws the DAC array (build/layout/dac_array.gds), signs it off with `signoff run signoff/dac_array.toml` (DRC, LVS, extraction, dac_ratios and its planted fault), reruns dac_weights at tt and dac_step at slow on it, and prints its area |
 | `make crossings` | each block's shortest testbench at the corner crossings of `crossings/crossings.toml`, tabled from signoff's own lines (`BENCH=` and `CROSSING=` narrow it) |
 | `make test` | tests of the measurement code |
 | `make logic` | SAR logic self-checking testbench and Icarus reset test, then the logic flow, which is not built yet and fails |
@@ -86,3 +103,4 @@ which CI prints, with the reason it is still open.
 | doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met on the way, with cause and fix |
 | doc/logic.rst | SAR state machine, ports and timing |
+| doc/corners.rst | crossings, corners and mismatch runs with their results |
