@@ -269,6 +269,11 @@ shifter, and the extracted DAC array wherever a bench holds the array.
        count and time from its run folders.
      - comp_offset: 41 runs in 118 s at slow (``make mc``). The CI
        log prints the run count and time of every bench and fault rerun.
+       Clean-clone CI with an empty HOME, 2026-12-25: 2 min 45 s of wall
+       time and 16 min 7 s of CPU on 8 cores, SIGNOFF PASS for dac_array and
+       SIGNOFF OPEN for khusar with only the model's and the logic flow's
+       rows open. comp_offset took 83 runs in 230 s, adc_dc 3 runs in
+       213 s.
    * - Over-range input printed a wrong ideal code
      - ``make tt VIN=0.75`` printed "ideal 265" beside code 255.
      - misleads the user
