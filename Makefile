@@ -34,7 +34,7 @@ PYTHON_EXE ?= python3
 ANALOG_BENCHES := adc_dc adc_mid dac_step dac_weights comp_offset comp_memory comp_noise hold_droop
 WEIGHTS_TT     := $(BUILD)/signoff/khusar.sim.dac_weights/spec/dac_weights/tt/dac_weights.txt
 
-.PHONY: all tt corners mc crossings test cosim logic logic-bench logic-reset logic-flow layout layout-gds model signoff
+.PHONY: all tt corners mc crossings test cosim logic logic-bench logic-reset logic-flow layout layout-gds model plots signoff
 
 all: test tt
 
@@ -143,3 +143,14 @@ logic-reset: $(RESET_DIR)/sar_logic_reset_tb.vvp
 $(RESET_DIR)/sar_logic_reset_tb.vvp: $(LOGIC_RTL) $(RESET_TB)
 	mkdir -p $(RESET_DIR)
 	$(IVERILOG) -g2012 -s sar_logic_reset_tb -o $@ $(RESET_TB) $(LOGIC_RTL)
+
+# -----------------------------------------------------------------------------
+# Datasheet plots
+# -----------------------------------------------------------------------------
+# matplotlib is needed here only, so it is installed here and not in CI.
+PLOT_DIR := $(BUILD)/plots
+
+plots: cosim layout-gds
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(SIGNOFF) sim $(CONFIG) dac_step --corner slow --samples 0 --out $(PLOT_DIR)/dac_step
+	$(PYTHON) doc/img/plots.py

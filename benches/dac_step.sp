@@ -94,6 +94,11 @@ let settle_ns = (tlast - tedge)*1e9
 let step_mv = (0.7 - tfinal)*1e3
 echo "settle_ns = $&settle_ns"
 echo "step_mv = $&step_mv"
+
+* waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata dac_step_wave.txt v(t) v(a6)
 quit 0
 .endc
 .end

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# =============================================================================
+# plots.py  --  datasheet plots from recorded runs
+# =============================================================================
+"""Draws the datasheet's PNG plots in doc/img from the run folders that
+`make plots` fills. A plot whose source is missing is an error."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+IMAGES = ROOT / "doc" / "img"
+BUILD = ROOT / "build"
+
+LSB = 1.4 / 256
+STYLE = {"figure.figsize": (6.0, 3.6), "figure.dpi": 100, "font.size": 9,
+         "axes.grid": True, "grid.alpha": 0.3}
+
+
+def save(figure, name):
+    path = IMAGES / name
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+def table(path, columns):
+    if not path.is_file():
+        raise SystemExit(f"plots: missing {path.relative_to(ROOT)}")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] < columns or len(data) < 10:
+        raise SystemExit(f"plots: {path.relative_to(ROOT)} is not a table of {columns} columns")
+    return data
+
+
+# -----------------------------------------------------------------------------
+# MSB settling on the extracted array
+# -----------------------------------------------------------------------------
+def dac_step():
+    wave = BUILD / "plots" / "dac_step" / "spec" / "dac_step" / "slow" / "dac_step_wave.txt"
+    data = table(wave, 3)
+    time, top, gate = data[:, 0], data[:, 1], data[:, 2]
+
+    edge = time[np.argmax(gate > 0.5 * gate.max())]
+    final = top[time > time[-1] - 50e-9].mean()
+    window = (time > edge - 0.1e-6) & (time < edge + 0.6e-6)
+    shown = (time[window] - edge) * 1e9
+
+    figure, (whole, close) = plt.subplots(1, 2)
+    whole.plot(shown, top[window], lw=1)
+    whole.set_xlabel("time after the MSB edge (ns)")
+    whole.set_ylabel("top plate t (V)")
+    close.plot(shown, (top[window] - final) / LSB, lw=1)
+    close.axhline(0.25, color="k", lw=0.6, ls="--")
+    close.axhline(-0.25, color="k", lw=0.6, ls="--")
+    close.set_ylim(-2, 2)
+    close.set_xlabel("time after the MSB edge (ns)")
+    close.set_ylabel("error (LSB)")
+    figure.suptitle("MSB step, extracted array, slow (ss, 0.75 V, 0 C)")
+    figure.tight_layout()
+    save(figure, "dac_step_slow.png")
+
+
+PLOTS = {"dac_step": dac_step}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("plot", nargs="*", choices=[[], *PLOTS], default=[])
+    names = parser.parse_args().plot or list(PLOTS)
+    plt.rcParams.update(STYLE)
+    for name in names:
+        PLOTS[name]()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -85,6 +85,7 @@ make tt test
 | `make layout` | draws the DAC array (build/layout/dac_array.gds), signs it off with `signoff run signoff/dac_array.toml` (DRC, LVS, extraction, dac_ratios and its planted fault), reruns dac_weights at tt and dac_step at slow on it, and prints its area |
 | `make crossings` | each block's shortest testbench at the corner crossings of `crossings/crossings.toml`, tabled from signoff's own lines (`BENCH=` and `CROSSING=` narrow it) |
 | `make test` | tests of the measurement code |
+| `make plots` | reruns the datasheet's source runs and redraws its plots in doc/img (installs matplotlib) |
 | `make logic` | SAR logic self-checking testbench and Icarus reset test, then the logic flow, which is not built yet and fails |
 | `make signoff` | `signoff run signoff/khusar.toml`, the whole sign-off |
 
@@ -104,3 +105,4 @@ which CI prints, with the reason it is still open.
 | doc/design_notes.rst | design failures met on the way, with cause and fix |
 | doc/logic.rst | SAR state machine, ports and timing |
 | doc/corners.rst | crossings, corners and mismatch runs with their results |
+| doc/datasheet.rst | datasheet: pins, operating conditions, characteristics over the corners, timing, power, area |
