@@ -102,10 +102,8 @@ layout: layout-gds
 # -----------------------------------------------------------------------------
 # Parts not built yet
 # -----------------------------------------------------------------------------
-model logic-flow:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
-
-logic: logic-bench logic-reset logic-flow
 
 # -----------------------------------------------------------------------------
 # SAR logic for ngspice d_cosim
@@ -133,6 +131,15 @@ $(BENCH_DIR)/Vsar_logic_tb: $(LOGIC_RTL) $(LOGIC_TB)
 	    --top-module sar_logic_tb --Mdir $(BENCH_DIR) \
 	    $(LOGIC_TB) $(LOGIC_RTL) > $(BENCH_DIR)/build.log 2>&1 \
 	    || (cat $(BENCH_DIR)/build.log; exit 1)
+
+# -----------------------------------------------------------------------------
+# SAR logic through the stock OpenROAD flow
+# -----------------------------------------------------------------------------
+# The flow's work folder is build/logic/flow, emptied at every run.
+logic: logic-bench logic-reset logic-flow
+
+logic-flow:
+	$(PYTHON) flow/run_flow.py
 
 # -----------------------------------------------------------------------------
 # SAR logic reset test

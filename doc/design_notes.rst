@@ -88,6 +88,22 @@ Cosimulated logic keeps its state across a second run
    had left it, because the d_cosim instance is not rebuilt between runs.
    The deck calls ngspice's reset between the runs.
 
+Comparator clock gate left untimed
+   Synthesis maps cmp_enable & ~clk onto a nor2b_1 with the clock on A and
+   the enable on B_N, and OpenSTA infers no clock gating check for that cell,
+   so the race between the enable and the closing clock edge was reported
+   nowhere. A set_data_check between the two pins was tried and timed the
+   enable against an edge one period off (-1112 ns). The timing script of
+   the flow now finds the gate and takes the margins from the arrivals at
+   its pins. At fast the enable changes 0.294 ns after the clock closes the
+   gate, which is the worst hold figure of the routed logic.
+
+Thin removal slack with a hold margin of 0.1 ns
+   With HOLD_SLACK_MARGIN of 0.1 ns the routed logic kept only 0.124 ns of
+   removal slack from rst_n at fast, because the flow repairs with its own
+   typical extraction and the timing script uses the kit's smallest RC. The
+   margin is 0.25 ns, which leaves the gate margin as the worst hold figure.
+
 3 Comparator and level shifter
 ------------------------------
 

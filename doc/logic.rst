@@ -168,3 +168,97 @@ logic-reset (RTL)    unknown_outputs  0
 ===================  ===============  ======
 
 The testbench checks 352 conversions in all.
+
+8 Implementation
+----------------
+
+The logic is synthesised, placed and routed by the kit's stock OpenROAD flow
+under ``$FLOW_HOME`` on the sky130hd platform with the sky130_fd_sc_hd cells.
+``make logic-flow`` runs flow/run_flow.py, which calls the flow with the
+settings of flow/config.mk in build/logic/flow, emptied at every run. The die
+is 80 by 80 µm with a 60 by 60 µm core. The analog ports (dec, sample,
+cmp_clk and the plate controls) are placed on the right edge and the host
+ports on the left. The flow's LVS is not used, because its ``make lvs`` fails
+as installed.
+
+The clock tree is built before timing is repaired. The SDC is then read again
+with propagated clocks and the timing is repaired at both library corners
+with a setup margin of 0.1 ns and a hold margin of 0.25 ns.
+
+8.1 Constraints
+~~~~~~~~~~~~~~~
+
+flow/sar_logic.sdc holds the following constraints. cmp_clk is a
+combinational generated clock on its output port, inverted from clk, so that
+its latency runs through the gate's clock input and never through the enable
+register. The analog interface is timed against cmp_clk.
+
+=====================  =========================  ======================================================
+Port or clock          Constraint                 Reason
+=====================  =========================  ======================================================
+clk                    2222.2 ns period           450 kHz conversion clock
+cmp_clk                generated, inverted clk    rises at the falling edge of clk while enabled
+dec                    740 ns max, 20 ns min      decision_time limit from cmp_clk, and the 21.3 ns
+                       after cmp_clk              decision measured at fast
+dac_p, dac_n, sample   1100 ns before cmp_clk     dac_settle limit within the 1111 ns half cycle
+start, rst_n           1111 ns max, 0 ns min      host may launch at either edge, no hold credited
+                       after clk
+data, eoc              1111 ns max, 0 ns min      host reads half a period later, no hold credited
+                       before clk
+dec drive              sky130_fd_sc_hd__inv_1     the level shifter's own output inverter
+analog output loads    5 fF                       one kit buf_2 (1.7 fF) and a short wire
+host output loads      20 fF                      a route to the host logic
+=====================  =========================  ======================================================
+
+A derate of 5 % is set on every cell and net delay, early (0.95) and late
+(1.05), for clock and data paths alike.
+
+8.2 Corners
+~~~~~~~~~~~
+
+The kit has no cell library at 0 or 70 C, so each corner takes the library at
+the logic supply of the specification that brackets the temperature range on
+the side worst for its check. On the routed logic of a first run, ss at
+100 C gave 0.19 ns less setup slack than ss at -40 C, and ff at -40 C gave
+0.01 ns less hold slack than ff at 100 C. The routed result is timed by flow/sta.tcl in one
+OpenSTA session per corner, on parasitics extracted by OpenRCX with the
+kit's rules of that corner's side, as given in the following table.
+
+======  =============================  ======  ==========
+Corner  Library                        vdig    Extraction
+======  =============================  ======  ==========
+slow    sky130_fd_sc_hd__ss_100C_1v60  1.60 V  max RC
+fast    sky130_fd_sc_hd__ff_n40C_1v95  1.95 V  min RC
+======  =============================  ======  ==========
+
+OpenSTA infers no clock gating check for the gate that synthesis picks for
+cmp_clk (a nor2b_1), so flow/sta.tcl finds that gate and checks that the
+enable changes only after the rising edge of clk has closed it, and settles
+before the falling edge opens it. Both margins are taken into the hold and
+setup figures. The reported setup_slack_ns and hold_slack_ns are the worst
+over both corners of setup, recovery and gate margins, and of hold, removal
+and gate margins. route_violations is the sum of the router's DRC count, the
+nets that break the antenna rule after routing, and the markers of the
+flow's KLayout DRC on the final GDS.
+
+8.3 Results
+~~~~~~~~~~~
+
+The figures in the following table are from the routed netlist of the run of
+2026-12-25 (``signoff sim signoff/khusar.toml logic_flow``).
+
+=====================================  =========  =========  ===========================================
+Figure                                 slow       fast       Worst path
+=====================================  =========  =========  ===========================================
+setup slack, 5 % derate                9.652 ns   10.657 ns  decision[2] to dac_p[1] against cmp_clk
+hold slack, 5 % derate                 0.886 ns   0.294 ns   cmp_enable at the cmp_clk gate after clk
+route violations                       0                     router, antenna and KLayout DRC
+standard cells                         205                   30 flip-flops, 10 clock buffers,
+                                                             34 repair buffers
+cell area                              1784 µm²              52 % of the core
+=====================================  =========  =========  ===========================================
+
+The flow's own final report, with both corners in one session and its
+typical extraction, gave 9.059 ns of setup and 0.295 ns of hold slack. The
+run takes about 70 s of wall time and 85 s of CPU time on at most two
+threads.

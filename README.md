@@ -54,7 +54,7 @@ listed in `signoff/pending` with the reason.
 | SAR logic self-checking bench (logic_bench) | 0 failures | 0 | RTL | none | logic_tb |
 | outputs unknown after reset (logic_reset) | 0 outputs | 0 | RTL | none | logic_reset |
 | model ENOB (enob_mismatch, enob_tt), model against transistors (model_agreement) | 7.3 bits in 21 of 40 draws; 7.7 bits; 1 LSB | not measured: model not built | | | |
-| routed logic slack and violations (logic_setup_slack, logic_hold_slack, logic_route) | at least 0 ns; 0 | not measured: flow not built | | | |
+| routed logic slack and violations, 5 % derate (logic_setup_slack, logic_hold_slack, logic_route) | at least 0 ns; 0 | 9.652 ns setup (slow), 0.294 ns hold (fast), 0 violations | routed logic | ss 100 C 1.60 V and ff -40 C 1.95 V cells | logic_flow, `make logic-flow` |
 
 The crossings of the specification's ranges (slow and cold, fast and hot at
 0.75 V, devices against passives, and the two supplies crossed) are tabled in
@@ -66,7 +66,8 @@ doc/corners.rst from `make crossings`: every row is met at each of them.
 
 The converter is simulated with ngspice 45 (d_cosim with Verilator 5), Icarus
 Verilog, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`,
-all of which must be on the machine. On a fresh machine, the following two
+all of which must be on the machine. The logic flow also needs OpenROAD and
+the stock OpenROAD flow scripts under `$FLOW_HOME`. On a fresh machine, the following two
 commands install the build tools and the Python test packages, build the
 cosimulated logic, convert the 16 DC inputs at typical and run the tests.
 
@@ -85,7 +86,7 @@ make tt test
 | `make layout` | draws the DAC array (build/layout/dac_array.gds), signs it off with `signoff run signoff/dac_array.toml` (DRC, LVS, extraction, dac_ratios and its planted fault), reruns dac_weights at tt and dac_step at slow on it, and prints its area |
 | `make crossings` | each block's shortest testbench at the corner crossings of `crossings/crossings.toml`, tabled from signoff's own lines (`BENCH=` and `CROSSING=` narrow it) |
 | `make test` | tests of the measurement code |
-| `make logic` | SAR logic self-checking testbench and Icarus reset test, then the logic flow, which is not built yet and fails |
+| `make logic` | SAR logic self-checking testbench and Icarus reset test, then the logic through the stock OpenROAD flow with its timing at both library corners (`make logic-flow`) |
 | `make signoff` | `signoff run signoff/khusar.toml`, the whole sign-off |
 
 ## 3 Sign-off
@@ -102,5 +103,5 @@ which CI prints, with the reason it is still open.
 |---|---|
 | doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met on the way, with cause and fix |
-| doc/logic.rst | SAR state machine, ports and timing |
+| doc/logic.rst | SAR state machine, ports, timing and implementation |
 | doc/corners.rst | crossings, corners and mismatch runs with their results |
