@@ -195,8 +195,11 @@ is 0.045 to 0.057 LSB over the corners (dac_ratios).
 
 The rest of the macro is not drawn. The sample switches, 14 drivers,
 comparator and level shifter hold 60 transistors, estimated at about
-2,000 µm² with about 30 µm² a device for its spacing and wiring, and the SAR logic's area comes from the
-logic flow, which is not built yet.
+2,000 µm² with about 30 µm² a device for its spacing and wiring. The SAR
+logic, placed and routed by the stock OpenROAD flow (``make logic-flow``),
+holds 205 cells (30 flip-flops) of 1,784 µm² in an 80 by 80 µm block. The
+macro is therefore about 26,080 + 2,000 + 6,400 = 34,500 µm², of which only
+the arrays and the logic are laid out.
 
 .. image:: img/dac_array.png
    :width: 60 %
@@ -225,5 +228,5 @@ was sized for, and the DNL at 2.8 % is given as a what-if in section 8.
 12 Open items
 -------------
 
-The model's rows, the logic flow's rows and their planted faults are not
-built yet and are listed in signoff/pending with their reasons.
+The model's rows and its planted fault are not built yet and are listed in
+signoff/pending with their reasons.
