@@ -1,0 +1,200 @@
+# =============================================================================
+# test_model_bench.py  --  tests of the model bench and the model
+# =============================================================================
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import model_bench  # noqa: E402
+
+VREF = 0.7
+LSB = 2 * VREF / 256
+CENTRES = [2, 19, 30, 53, 70, 87, 104, 127, 128, 151, 168, 185, 202, 225, 236, 253]
+
+
+# -----------------------------------------------------------------------------
+# Block figures
+# -----------------------------------------------------------------------------
+def block_figures(**changes):
+    figures = {f"weight_{side}{bit}_v": VREF * 2 ** bit / 128 for side in "pn" for bit in range(7)}
+    figures.update(offset_mv=0.0, offset_low_mv=0.0, noise_cm_high_mv=0.0, noise_cm_low_mv=0.0)
+    figures.update({f"droop_{code}{side}_mv": 0.0
+                    for code in model_bench.DROOP_CODES for side in "pn"})
+    figures.update(changes)
+    return figures
+
+
+def test_figures_read_by_name():
+    text = "level_before = 0.7\noffset_mv = -1.5\n offset_low_mv =  2.25e-1 \nnoise = 3\n"
+    figures = model_bench.read_figures(text, ["offset_mv", "offset_low_mv"], "test")
+    assert figures == {"offset_mv": -1.5, "offset_low_mv": 0.225}
+
+
+@pytest.mark.parametrize("text", [
+    "offset_mv = 1\n",
+    "offset_mv = 1\noffset_low_mv = abc\n",
+    "offset_mv = 1\noffset_low_mv = 2\noffset_mv = 1\n",
+    "offset_mv = 1\noffset_low_mv = nan\n",
+    "",
+])
+def test_figures_missing_or_garbled_fail(text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_figures(text, ["offset_mv", "offset_low_mv"], "test")
+
+
+def test_parameters_in_volts_with_droop_by_level():
+    figures = block_figures(offset_mv=2.0, offset_low_mv=-3.0, noise_cm_high_mv=0.5,
+                            noise_cm_low_mv=0.25, droop_255p_mv=1.0, droop_255n_mv=-2.0,
+                            droop_128p_mv=4.0)
+    parameters, droop = model_bench.model_parameters(figures, VREF)
+    values = dict(parameters)
+    assert values["trip_high"] == pytest.approx(2.0e-3)
+    assert values["trip_low"] == pytest.approx(-3.0e-3)
+    assert values["noise_high"] == pytest.approx(0.5e-3)
+    assert values["noise_low"] == pytest.approx(0.25e-3)
+    assert values["weight_p6"] == pytest.approx(0.35)
+    assert values["hold_time"] == pytest.approx(8 / 450e3 * 1e9)
+
+    levels = [level for level, _ in droop]
+    assert levels == sorted(levels)
+    assert droop[-1] == pytest.approx((0.35 + 127.5 * LSB / 2, 1.0e-3))
+    assert droop[0] == pytest.approx((0.35 - 127.5 * LSB / 2, -2.0e-3))
+    assert droop[4] == pytest.approx((0.35 + 0.5 * LSB / 2, 4.0e-3))
+
+
+def test_parameters_refuse_a_weight_that_is_not_positive():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_parameters(block_figures(weight_n3_v=-0.01), VREF)
+
+
+def test_sine_stimulus():
+    values = dict(model_bench.sine_stimulus(VREF))
+    assert values["amplitude"] == pytest.approx(0.66084, abs=1e-5)
+    assert values["common_mode"] == pytest.approx(0.35)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.sine_stimulus(VREF, samples=1024, cycles=128)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.sine_stimulus(VREF, samples=1024, cycles=521)
+
+
+# -----------------------------------------------------------------------------
+# Codes
+# -----------------------------------------------------------------------------
+def test_code_difference_by_magnitude_in_both_orders():
+    assert model_bench.code_difference([10, 20, 30], [10, 22, 29]) == 2
+    assert model_bench.code_difference([10, 22, 29], [10, 20, 30]) == 2
+    assert model_bench.code_difference([10, 23, 30], [10, 20, 34]) == 4
+
+
+def test_code_difference_needs_paired_codes():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.code_difference([1, 2], [1, 2, 3])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.code_difference([], [])
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("1\n2\n", 3),
+    ("1\n256\n3\n", 3),
+    ("1\nx\n3\n", 3),
+    ("1\n-2\n3\n", 3),
+])
+def test_codes_garbled_or_short_fail(tmp_path, text, expected):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_codes(str(path), expected)
+
+
+def test_codes_missing_file_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_codes(str(tmp_path / "none.txt"), 1)
+
+
+# -----------------------------------------------------------------------------
+# Model in Icarus
+# -----------------------------------------------------------------------------
+def convert(tmp_path, inputs, seed=1, **changes):
+    parameters, droop = model_bench.model_parameters(block_figures(**changes), VREF)
+    stimulus = model_bench.dc_stimulus(VREF, inputs)
+    return model_bench.run_model(str(tmp_path), parameters, droop, stimulus, seed, len(inputs))
+
+
+def centre_inputs():
+    return [(code - 127.5) * LSB for code in CENTRES]
+
+
+def ideal_code(vin):
+    return min(255, max(0, math.floor(vin / LSB + 128)))
+
+
+def test_ideal_model_gives_ideal_codes(tmp_path):
+    inputs = centre_inputs() + [-0.8, 0.8]
+    assert convert(tmp_path, inputs) == [ideal_code(vin) for vin in inputs]
+
+
+def test_trip_point_moves_codes_down(tmp_path):
+    lsb_mv = LSB * 1e3
+    codes = convert(tmp_path, centre_inputs(), offset_mv=lsb_mv, offset_low_mv=lsb_mv)
+    assert codes == [code - 1 for code in CENTRES]
+
+
+def test_trip_point_follows_common_mode(tmp_path):
+    # The MSB is decided at 0.35 V and the lower bits near 0 V, so a trip
+    # point only near 0 V leaves the MSB and moves the rest.
+    codes = convert(tmp_path, [0.25 * LSB, -0.25 * LSB], offset_low_mv=1.5 * LSB * 1e3)
+    assert codes == [128, 126]
+
+
+def test_droop_of_one_side_moves_codes_up(tmp_path):
+    droops = {f"droop_{code}p_mv": 1.2 * LSB * 1e3 for code in model_bench.DROOP_CODES}
+    droops.update({f"droop_{code}n_mv": 1.2 * LSB * 1e3 for code in model_bench.DROOP_CODES})
+    same = convert(tmp_path / "both", centre_inputs(), **droops)
+    assert same == CENTRES
+
+    # P side only above the common mode
+    droops = {f"droop_{code}p_mv": 1.2 * LSB * 1e3 for code in model_bench.DROOP_CODES}
+    inputs = [(code - 127.5) * LSB for code in (185, 236, 253)]
+    assert convert(tmp_path / "p", inputs, **droops) == [186, 237, 254]
+
+
+def test_heavy_msb_weight_moves_upper_codes_down(tmp_path):
+    inputs = [(code - 127.5) * LSB for code in (151, 104)]
+    heavy = convert(tmp_path, inputs, weight_p6_v=0.35 + 2 * LSB)
+    assert heavy == [149, 104]
+
+
+def test_noise_is_seeded(tmp_path):
+    inputs = [0.25 * LSB] * 64
+    quiet = convert(tmp_path / "quiet", inputs)
+    assert quiet == [128] * 64
+    noisy = convert(tmp_path / "noisy", inputs, seed=5, noise_cm_high_mv=2 * LSB * 1e3,
+                    noise_cm_low_mv=2 * LSB * 1e3)
+    again = convert(tmp_path / "again", inputs, seed=5, noise_cm_high_mv=2 * LSB * 1e3,
+                    noise_cm_low_mv=2 * LSB * 1e3)
+    assert noisy == again
+    assert len(set(noisy)) > 2
+
+
+def test_missing_parameter_fails(tmp_path, monkeypatch):
+    original = model_bench.write_parameters
+
+    def without_trip(path, parameters, droop, stimulus, noise_seed):
+        kept = [(name, value) for name, value in parameters if name != "trip_low"]
+        original(path, kept, droop, stimulus, noise_seed)
+
+    monkeypatch.setattr(model_bench, "write_parameters", without_trip)
+    with pytest.raises(model_bench.BenchError):
+        convert(tmp_path, centre_inputs())
+
+
+# -----------------------------------------------------------------------------
+# Environment
+# -----------------------------------------------------------------------------
+def test_bench_outside_signoff_fails(monkeypatch):
+    for key in ("DIR", "HEADER", "NETLIST", "VREF", "SEED"):
+        monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
+    assert model_bench.main(["model_bench.py", "sine"]) == 1
