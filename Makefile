@@ -34,6 +34,10 @@ PYTHON_EXE ?= python3
 ANALOG_BENCHES := adc_dc adc_mid dac_step dac_weights comp_offset comp_memory comp_noise hold_droop
 WEIGHTS_TT     := $(BUILD)/signoff/khusar.sim.dac_weights/spec/dac_weights/tt/dac_weights.txt
 
+MODEL_DIR      := $(BUILD)/model
+MODEL_TT       := $(MODEL_DIR)/signoff_tt
+MODEL_SLOW     := $(MODEL_DIR)/signoff_slow_70
+
 .PHONY: all tt corners mc crossings test cosim logic logic-bench logic-reset logic-flow layout layout-gds model signoff
 
 all: test tt
@@ -100,9 +104,21 @@ layout: layout-gds
 	  print('dac_array area, one side: %.0f um2' % figures['dac_array.area_um2'])"
 
 # -----------------------------------------------------------------------------
+# Real-number model
+# -----------------------------------------------------------------------------
+# model_sine at both corners of its rows, then the records that take too long
+# for sign-off, from the block figures of those two runs.
+model: layout-gds
+	$(SIGNOFF) sim $(CONFIG) model_sine --corner tt --samples 0 --out $(MODEL_TT)
+	$(SIGNOFF) sim $(CONFIG) model_sine --corner slow --samples 0 --at temp=70 --out $(MODEL_SLOW)
+	$(PYTHON) model/model_records.py --out $(MODEL_DIR) --whatif slow_70 \
+	    --corner tt $(MODEL_TT)/spec/model_sine/tt \
+	    --corner slow_70 $(MODEL_SLOW)/spec/model_sine/slow_temp_70.0
+
+# -----------------------------------------------------------------------------
 # Parts not built yet
 # -----------------------------------------------------------------------------
-model logic-flow:
+logic-flow:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 logic: logic-bench logic-reset logic-flow

@@ -66,6 +66,8 @@ BLOCK_FIGURES = {
     "hold_droop": [f"droop_{code}{side}_mv" for code in DROOP_CODES for side in "pn"],
 }
 
+FIGURES_FILE = "block_figures.txt"
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -234,15 +236,36 @@ def run_deck(name, deck, folder, header, netlist):
 
 
 def run_blocks(settings):
+    """Run every block deck and keep its figures in the run folder."""
     figures = {}
     for name, deck in BLOCK_DECKS.items():
         output = run_deck(name, deck, os.path.join(settings["dir"], name),
                           settings["header"], settings["netlist"])
         figures.update(read_figures(output, BLOCK_FIGURES[name], name))
+    with open(os.path.join(settings["dir"], FIGURES_FILE), "w") as handle:
+        handle.write(f"vref = {settings['vref']:.9g}\n")
+        for name in all_block_figures():
+            handle.write(f"{name} = {figures[name]:.9g}\n")
     return figures
 
 
+def all_block_figures():
+    return [name for names in BLOCK_FIGURES.values() for name in names]
+
+
+def read_block_figures(path):
+    """Return (vref, figures) from the figures file of a model run."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    figures = read_figures(text, ["vref"] + all_block_figures(), path)
+    return figures.pop("vref"), figures
+
+
 def run_model(folder, parameters, droop, stimulus, noise_seed, conversions):
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     parameter_file = os.path.join(folder, "model_parameters.txt")
     codes_file = os.path.join(folder, "model_codes.txt")

@@ -12,7 +12,7 @@ module sar_adc_model_tb;
   // model/model_bench.py. Every name below must appear exactly once, except
   // input, which lists DC inputs in order in place of the sine. +codes=FILE
   // receives one code a line.
-  localparam int  MAX_INPUTS = 4096;
+  localparam int  MAX_INPUTS = 16384;
   localparam real CLOCK_HZ   = 450.0e3;
   localparam real PERIOD_NS  = 1.0e9 / CLOCK_HZ;
   localparam real PI         = 3.14159265358979323846;
@@ -162,7 +162,7 @@ module sar_adc_model_tb;
     if (droop_count != dut.DROOP_POINTS)
       $fatal(1, "model: %0d droop lines in %s, %0d expected", droop_count, parameter_file,
              dut.DROOP_POINTS);
-    if (input_count == 0 && (samples < 1 || cycles < 1 || samples > MAX_INPUTS))
+    if (input_count == 0 && (samples < 1 || cycles < 1))
       $fatal(1, "model: no DC inputs and no usable sine in %s", parameter_file);
     if (!(dut.cm_high > dut.cm_low) || !(dut.hold_time > 0))
       $fatal(1, "model: common modes or hold time out of order in %s", parameter_file);

@@ -198,3 +198,22 @@ def test_bench_outside_signoff_fails(monkeypatch):
     for key in ("DIR", "HEADER", "NETLIST", "VREF", "SEED"):
         monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
     assert model_bench.main(["model_bench.py", "sine"]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Figures file of a run
+# -----------------------------------------------------------------------------
+def test_block_figures_file(tmp_path):
+    figures = block_figures(offset_mv=1.25)
+    path = tmp_path / model_bench.FIGURES_FILE
+    lines = [f"{name} = {value!r}" for name, value in figures.items()]
+    path.write_text("vref = 0.7\n" + "\n".join(lines) + "\n")
+    vref, read = model_bench.read_block_figures(str(path))
+    assert vref == pytest.approx(0.7)
+    assert read == pytest.approx(figures)
+
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_block_figures(str(path))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_block_figures(str(tmp_path / "none.txt"))
