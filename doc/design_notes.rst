@@ -173,3 +173,34 @@ Comparator memory at slow
    sa and sb to vdd also removed the memory, but made the drivers start from
    vdd and cost 50 ns at slow. The missing short is kept as a planted fault
    that decision_memory catches.
+
+4 Real-number model
+-------------------
+
+Sum of fallen weights kept between calls
+   In Icarus a local variable initialised in its declaration inside a
+   function has static lifetime, so a running sum grew from one call to the
+   next (seen in a trial module before the model was written). Every
+   function of the model is declared automatic.
+
+Parameter names in Icarus
+   A table of names held as an unpacked string array, and a case statement
+   on a string, failed at run time in Icarus 13 with an operand width
+   mismatch. The testbench numbers each name with a chain of comparisons.
+
+Comparator faults too weak for the ENOB row
+   For the planted fault, one latch driver of the comparator at 1 µm wide in
+   place of 3.5 µm gave trip points of -29.1 mV at 0.35 V and -13.7 mV near
+   0 V common mode (comp_offset, slow, 70 C), a shift of 2.8 LSB. With ideal
+   weights the model still read 7.49 bits, because every step of the
+   conversion takes its decision at the same common mode whatever the code,
+   so the shift only moves a few transitions. A regular pfet as the restore
+   device of dac_driver took t below ground in dac_weights, which then
+   failed, and a crash is no catch. A fall device 1.5 µm long left the
+   weights unchanged 0.7 µs after each step. The planted fault therefore
+   moves two bit weights by one LSB each (one unit of b3 wired to b2).
+
+Model image not found from a relative run folder
+   model_records.py given a relative output folder passed relative paths to
+   iverilog, which runs in that folder. The model bench makes the folder
+   absolute first.

@@ -53,7 +53,9 @@ listed in `signoff/pending` with the reason.
 | comparator noise at 70 C, estimate from .noise (comp_noise) | at most 0.25 LSB rms | 0.068 LSB rms (worst, fast) | schematic | tt, slow, fast at 70 C | comp_noise, `make corners` |
 | SAR logic self-checking bench (logic_bench) | 0 failures | 0 | RTL | none | logic_tb |
 | outputs unknown after reset (logic_reset) | 0 outputs | 0 | RTL | none | logic_reset |
-| model ENOB (enob_mismatch, enob_tt), model against transistors (model_agreement) | 7.3 bits in 21 of 40 draws; 7.7 bits; 1 LSB | not measured: model not built | | | |
+| model ENOB (enob_tt, stretch) | at least 7.7 bits | 7.889 bits | extracted array | tt | model_sine, `make model` |
+| model ENOB of 7.3 bits or more (enob_mismatch) | share at least 0.525 of 40 | 4 of 4 mismatch runs, 7.853 to 7.891 bits; 40 runs not made | extracted array | slow, 70 C | model_sine, `signoff sim --samples 4` |
+| model against transistors on 16 DC codes (model_agreement) | at most 1 LSB | 0 LSB at every corner | extracted array | tt, slow, fast | model_dc, `signoff sim` |
 | routed logic slack and violations (logic_setup_slack, logic_hold_slack, logic_route) | at least 0 ns; 0 | not measured: flow not built | | | |
 
 The crossings of the specification's ranges (slow and cold, fast and hot at
@@ -84,7 +86,8 @@ make tt test
 | `make mc` | the fixed-seed mismatch runs (DNL at typical, comparator offset at slow), then a what-if of the worst DNL over 40 draws at the planned MIM mismatch of 2.8 % over the square root of the area |
 | `make layout` | draws the DAC array (build/layout/dac_array.gds), signs it off with `signoff run signoff/dac_array.toml` (DRC, LVS, extraction, dac_ratios and its planted fault), reruns dac_weights at tt and dac_step at slow on it, and prints its area |
 | `make crossings` | each block's shortest testbench at the corner crossings of `crossings/crossings.toml`, tabled from signoff's own lines (`BENCH=` and `CROSSING=` narrow it) |
-| `make test` | tests of the measurement code |
+| `make model` | real-number model at typical and at slow 70 C, then a long spectrum, a ramp's DNL and INL and an ENOB what-if at the planned MIM mismatch, written to build/model/records.txt |
+| `make test` | tests of the measurement code and of the model |
 | `make logic` | SAR logic self-checking testbench and Icarus reset test, then the logic flow, which is not built yet and fails |
 | `make signoff` | `signoff run signoff/khusar.toml`, the whole sign-off |
 
@@ -103,4 +106,5 @@ which CI prints, with the reason it is still open.
 | doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met on the way, with cause and fix |
 | doc/logic.rst | SAR state machine, ports and timing |
+| doc/model.rst | real-number model, its parameters, benches and results |
 | doc/corners.rst | crossings, corners and mismatch runs with their results |
