@@ -9,9 +9,9 @@ module sar_adc_model_tb;
   // Settings
   // ---------------------------------------------------------------------------
   // +parameters=FILE holds one "name value" pair a line, written by
-  // model/model_bench.py. Every name below must appear exactly once, except
-  // input, which lists DC inputs in order in place of the sine. +codes=FILE
-  // receives one code a line.
+  // model/model_bench.py. Every name of name_index must appear exactly once.
+  // input lines list DC inputs in order in place of the sine, and droop lines
+  // give a level and its droop. +codes=FILE receives one code a line.
   localparam int  MAX_INPUTS = 16384;
   localparam real CLOCK_HZ   = 450.0e3;
   localparam real PERIOD_NS  = 1.0e9 / CLOCK_HZ;
@@ -207,6 +207,16 @@ module sar_adc_model_tb;
       $fdisplay(codes_handle, "%0d", data);
       received++;
     end
+
+  // A conversion that never ends must fail rather than run on, so the clock
+  // is counted against nine a conversion and a few for reset and start.
+  integer clocks = 0;
+
+  always @(posedge clk) begin
+    clocks++;
+    if (clocks > 9 * (conversions + 4))
+      $fatal(1, "model: %0d of %0d codes after %0d clocks", received, conversions, clocks);
+  end
 
   initial begin
     if (!$value$plusargs("parameters=%s", parameter_file))
