@@ -69,7 +69,7 @@ BLOCK_FIGURES = {
 FIGURES_FILE = "block_figures.txt"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+ERROR_LINE = re.compile(r"\b(error|fatal|abort|aborted)\b", re.IGNORECASE)
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
@@ -229,7 +229,7 @@ def run_deck(name, deck, folder, header, netlist):
         handle.write(output)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {folder}/run.log")
-    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.match(line)]
+    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
     if errors:
         raise BenchError(f"{name}: {errors[0]}")
     return output

@@ -217,3 +217,42 @@ def test_block_figures_file(tmp_path):
         model_bench.read_block_figures(str(path))
     with pytest.raises(model_bench.BenchError):
         model_bench.read_block_figures(str(tmp_path / "none.txt"))
+
+
+# -----------------------------------------------------------------------------
+# Simulation failures
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("line", [
+    "Error: could not find a valid modelname",
+    " Simulation interrupted due to error!",
+    "doAnalyses: TRAN:  Timestep too small; run simulation(s) aborted",
+])
+def test_error_lines_fail_a_deck(tmp_path, monkeypatch, line):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    script = tmp_path / "fake_ngspice"
+    script.write_text(f"#!/bin/sh\necho 'weight = 1'\necho '{line}'\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setattr(model_bench, "NGSPICE", str(script))
+    monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_deck("deck", "deck.sp", str(tmp_path / "run"), "header", "netlist")
+
+
+def test_clean_deck_output_is_returned(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $ROOT/part.spice\n.end\n")
+    (tmp_path / "part.spice").write_text("r1 a 0 1k\n")
+    script = tmp_path / "fake_ngspice"
+    script.write_text("#!/bin/sh\necho 'weight = 1'\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setattr(model_bench, "NGSPICE", str(script))
+    monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
+    output = model_bench.run_deck("deck", "deck.sp", str(tmp_path / "run"), "head.spice", "cells.spice")
+    assert "weight = 1" in output
+    assembled = (tmp_path / "run" / "run.sp").read_text().splitlines()
+    assert assembled == ["title", ".include head.spice", ".include cells.spice", "r1 a 0 1k", ".end"]
+
+    script.write_text("#!/bin/sh\nexit 1\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_deck("deck", "deck.sp", str(tmp_path / "run"), "head.spice", "cells.spice")
