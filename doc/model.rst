@@ -113,7 +113,8 @@ Figure                                   Corner              Result
 =======================================  ==================  =============================
 enob (enob_tt, at least 7.7 bits)        tt, nominal         7.889 bits, SNDR 49.25 dB
 enob                                     slow, 70 C, nominal 7.908 bits, SNDR 49.37 dB
-enob over mismatch samples 1 to 4        slow, 70 C          7.853 to 7.891 bits, 4 of 4 pass
+enob over 40 mismatch samples            slow, 70 C          7.842 to 7.898 bits, median
+(enob_mismatch, share at least 0.525)                        7.874, 40 of 40 pass
 code_diff_lsb (model_agreement, 1 LSB)   tt, slow, fast      0 LSB at each
 =======================================  ==================  =============================
 

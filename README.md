@@ -54,7 +54,7 @@ listed in `signoff/pending` with the reason.
 | SAR logic self-checking bench (logic_bench) | 0 failures | 0 | RTL | none | logic_tb |
 | outputs unknown after reset (logic_reset) | 0 outputs | 0 | RTL | none | logic_reset |
 | model ENOB (enob_tt, stretch) | at least 7.7 bits | 7.889 bits | extracted array | tt | model_sine, `make model` |
-| model ENOB of 7.3 bits or more (enob_mismatch) | share at least 0.525 of 40 | 4 of 4 mismatch runs, 7.853 to 7.891 bits; 40 runs not made | extracted array | slow, 70 C | model_sine, `signoff sim --samples 4` |
+| model ENOB of 7.3 bits or more (enob_mismatch) | share at least 0.525 of 40 | 40 of 40; ENOB 7.842 to 7.898 bits, median 7.874 | extracted array | slow, 70 C, 40 mismatch runs | model_sine, `signoff sim --samples 40` |
 | model against transistors on 16 DC codes (model_agreement) | at most 1 LSB | 0 LSB at every corner | extracted array | tt, slow, fast | model_dc, `signoff sim` |
 | routed logic slack and violations (logic_setup_slack, logic_hold_slack, logic_route) | at least 0 ns; 0 | not measured: flow not built | | | |
 
