@@ -108,31 +108,30 @@ nominal.
 The model's figures from ``signoff sim`` runs of model_sine and model_dc are
 given in the following table. Nominal runs have no mismatch.
 
-=======================================  ==================  =============================
-Figure                                   Corner              Result
-=======================================  ==================  =============================
-enob (enob_tt, at least 7.7 bits)        tt, nominal         7.889 bits, SNDR 49.25 dB
-enob                                     slow, 70 C, nominal 7.908 bits, SNDR 49.37 dB
-enob over 40 mismatch samples            slow, 70 C          7.842 to 7.898 bits, median
-(enob_mismatch, share at least 0.525)                        7.874, 40 of 40 pass
-code_diff_lsb (model_agreement, 1 LSB)   tt, slow, fast      0 LSB at each
-=======================================  ==================  =============================
+===============================================  ===================  ===================================
+Figure                                           Corner               Result
+===============================================  ===================  ===================================
+enob (enob_tt, at least 7.7 bits)                tt, nominal          7.889 bits, SNDR 49.25 dB
+enob                                             slow, 70 C, nominal  7.908 bits, SNDR 49.37 dB
+enob_pass (enob_mismatch, share at least 0.525)  slow, 70 C, 40 runs  40 of 40, ENOB 7.842 to 7.898 bits,
+                                                                      median 7.874
+code_diff_lsb (model_agreement, at most 1 LSB)   tt, slow, fast       0 LSB at each
+===============================================  ===================  ===================================
 
 The ideal 8-bit quantiser gives 49.40 dB and 7.914 bits on the same sine.
 
 The records of ``make model`` are given in the following table.
 
-=======================================  ==================  =============================
-Record                                   Corner              Result
-=======================================  ==================  =============================
-long spectrum, 16384 samples             tt                  7.893 bits, SNDR 49.28 dB
-long spectrum, 16384 samples             slow, 70 C          7.896 bits, SNDR 49.29 dB
-ENOB over 40 draws at 2.8 %/sqrt(µm²)    slow, 70 C          7.820 to 7.921 bits, median
-                                                             7.892, 40 of 40 at 7.3 or more
-ramp DNL and INL                         tt, slow, 70 C      not measured: the step fails
-                                                             until measure/ramp_linearity.py
-                                                             is in the tree
-=======================================  ==================  =============================
+======================================  ==============  ========================================
+Record                                  Corner          Result
+======================================  ==============  ========================================
+long spectrum, 16384 samples            tt              7.893 bits, SNDR 49.28 dB
+long spectrum, 16384 samples            slow, 70 C      7.896 bits, SNDR 49.29 dB
+ENOB over 40 draws at 2.8 %/sqrt(µm²)   slow, 70 C      7.820 to 7.921 bits, median 7.892,
+                                                        40 of 40 at 7.3 bits or more
+ramp DNL and INL                        tt, slow, 70 C  not measured: the step fails until
+                                                        measure/ramp_linearity.py is in the tree
+======================================  ==============  ========================================
 
 5 Planted fault
 ---------------
