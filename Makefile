@@ -16,6 +16,7 @@ BUILD     := $(ROOT)/build
 LOGIC_RTL := $(ROOT)/rtl/sar_logic.sv
 COSIM_RTL := $(ROOT)/rtl/sar_logic_cosim.sv
 LOGIC_TB  := $(ROOT)/tests/logic/sar_logic_tb.sv
+MODEL_RTL := $(ROOT)/model/sar_adc_model.sv
 RESET_TB  := $(ROOT)/tests/logic/sar_logic_reset_tb.sv
 
 COSIM_DIR := $(BUILD)/cosim
@@ -135,11 +136,11 @@ $(COSIM_DIR)/sar_logic.so: $(LOGIC_RTL) $(COSIM_RTL)
 logic-bench: $(BENCH_DIR)/Vsar_logic_tb
 	$(BENCH_DIR)/Vsar_logic_tb +verilator+quiet
 
-$(BENCH_DIR)/Vsar_logic_tb: $(LOGIC_RTL) $(LOGIC_TB)
+$(BENCH_DIR)/Vsar_logic_tb: $(LOGIC_RTL) $(LOGIC_TB) $(MODEL_RTL)
 	mkdir -p $(BENCH_DIR)
 	$(VERILATOR) --binary --timing --build-jobs 1 -Wno-fatal \
 	    --top-module sar_logic_tb --Mdir $(BENCH_DIR) \
-	    $(LOGIC_TB) $(LOGIC_RTL) > $(BENCH_DIR)/build.log 2>&1 \
+	    $(LOGIC_TB) $(MODEL_RTL) $(LOGIC_RTL) > $(BENCH_DIR)/build.log 2>&1 \
 	    || (cat $(BENCH_DIR)/build.log; exit 1)
 
 # -----------------------------------------------------------------------------

@@ -143,9 +143,13 @@ can hold one instance of it.
 
 The logic is checked by two RTL simulations that no analog corner bears on.
 
-``make logic-bench`` runs a self-checking testbench in Verilator, with a
-real-number model of both capacitive DACs and a comparator that holds its
-decision 400 ns after cmp_clk rises. It converts the centres of codes 0, 1,
+``make logic-bench`` runs a self-checking testbench in Verilator around the
+converter's real-number model (model/sar_adc_model.sv), which holds the
+product logic, so logic and model are checked together. The model is given
+binary weights and no offset, noise or droop, so that its codes must equal the
+ideal ones, and its comparator decides 100 ns after cmp_clk rises. The
+testbench keeps its own reference of the two top plates to know which side
+must fall at each decision. It converts the centres of codes 0, 1,
 127, 128, 254 and 255, inputs beyond full scale, 300 random inputs from a
 fixed seed, a stream of 40 back-to-back conversions and conversions after
 resets in mid-conversion and during eoc. At every edge it checks data against

@@ -12,7 +12,6 @@ module sar_logic_tb;
   localparam real VREF           = 0.70;
   localparam real LSB            = 2.0 * VREF / 256.0;
   localparam real COMMON_MODE    = 0.35;
-  localparam real DECISION_DELAY = 400.0;             // ns, comparator and level shifter
   localparam real CHECK_DELAY    = 20.0;              // ns after each clock edge
   localparam int  RANDOM_COUNT   = 300;
   localparam int  STREAM_COUNT   = 40;
@@ -25,7 +24,9 @@ module sar_logic_tb;
   logic       clk   = 1'b0;
   logic       rst_n = 1'b0;
   logic       start = 1'b0;
-  logic       dec   = 1'b0;
+  real        vinp  = COMMON_MODE;
+  real        vinn  = COMMON_MODE;
+  logic       dec;
   logic       sample;
   logic       cmp_clk;
   logic [6:0] dac_p;
@@ -33,18 +34,23 @@ module sar_logic_tb;
   logic [7:0] data;
   logic       eoc;
 
-  sar_logic dut (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .start   (start),
-    .dec     (dec),
-    .sample  (sample),
-    .cmp_clk (cmp_clk),
-    .dac_p   (dac_p),
-    .dac_n   (dac_n),
-    .data    (data),
-    .eoc     (eoc)
+  // The product logic runs inside the real-number model of the converter,
+  // whose comparator decides from its own top plates.
+  sar_adc_model model (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .start (start),
+    .vinp  (vinp),
+    .vinn  (vinn),
+    .data  (data),
+    .eoc   (eoc)
   );
+
+  assign dec     = model.dec;
+  assign sample  = model.sample;
+  assign cmp_clk = model.cmp_clk;
+  assign dac_p   = model.dac_p;
+  assign dac_n   = model.dac_n;
 
   // ---------------------------------------------------------------------------
   // Failure log
@@ -88,13 +94,35 @@ module sar_logic_tb;
   endfunction
 
   // ---------------------------------------------------------------------------
-  // DAC and comparator model
+  // Model figures
+  // ---------------------------------------------------------------------------
+  // Binary weights, no offset, noise or droop, so that the ideal code is the
+  // expected one. Set before the first clock edge.
+  initial begin
+    for (int plate = 0; plate < 7; plate++) begin
+      model.weight_p[plate] = VREF * real'(1 << plate) / 128.0;
+      model.weight_n[plate] = VREF * real'(1 << plate) / 128.0;
+    end
+    model.cm_high    = COMMON_MODE;
+    model.cm_low     = 0.0;
+    model.trip_high  = 0.0;
+    model.trip_low   = 0.0;
+    model.noise_high = 0.0;
+    model.noise_low  = 0.0;
+    model.hold_time  = PERIOD;
+    model.noise_seed = 1;
+    for (int point = 0; point < model.DROOP_POINTS; point++) begin
+      model.droop_level[point] = VREF * real'(point) / real'(model.DROOP_POINTS - 1);
+      model.droop_move[point]  = 0.0;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Reference decisions
   // ---------------------------------------------------------------------------
   // Both top plates hold the sampled input, and each fallen plate of weight
-  // 2^j pulls its top plate down by VREF * 2^j / 128. The decision is held
-  // between evaluations, as the level shifter holds it.
-  real vinp           = COMMON_MODE;
-  real vinn           = COMMON_MODE;
+  // 2^j pulls its top plate down by VREF * 2^j / 128. The plate checks expect
+  // the side that this reference finds higher to fall.
   real held_p         = COMMON_MODE;
   real held_n         = COMMON_MODE;
   int  expected_code  = 0;
@@ -124,10 +152,8 @@ module sar_logic_tb;
     expected_code = ideal_code(held_p - held_n);
   end
 
-  always @(posedge cmp_clk) begin
+  always @(posedge cmp_clk)
     model_decision = top_p() > top_n();
-    #(DECISION_DELAY) dec = model_decision;
-  end
 
   // ---------------------------------------------------------------------------
   // Reference sequencer
