@@ -168,7 +168,7 @@ $(RESET_DIR)/sar_logic_reset_tb.vvp: $(LOGIC_RTL) $(RESET_TB)
 # matplotlib is needed here only, so it is installed here and not in CI.
 PLOT_DIR := $(BUILD)/plots
 
-plots: cosim layout-gds
+plots: cosim layout-gds model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim $(CONFIG) dac_step --corner slow --samples 0 --out $(PLOT_DIR)/dac_step
 	$(PYTHON) doc/img/plots.py

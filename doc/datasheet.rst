@@ -134,7 +134,9 @@ k + 1        decision k captured, one plate of the higher side falls (k = 1 to 7
 
 The DAC has half a cycle (1.11 µs) to settle and the comparator half a cycle
 to decide. At slow the MSB step settles in 228 ns and the decision reaches
-the logic in 651 ns.
+the logic in 651 ns. The routed SAR logic has 9.65 ns of setup slack at its
+slow library corner and 0.29 ns of hold slack at its fast one, with a 5 %
+derate and no routing violation (``make logic-flow``).
 
 6 Power
 -------
@@ -158,9 +160,54 @@ All figures are in nW.
 7 Dynamic performance
 ---------------------
 
-ENOB and SNDR are taken from the real-number model of the converter with a
-coherent sine. The model is not built yet, so no dynamic figure is given;
-its rows (enob_mismatch, enob_tt) are listed as open in signoff/pending.
+ENOB and SNDR come from the real-number model of the converter
+(model/sar_adc_model.sv), which takes the bit weights of the extracted array,
+the comparator's offset and noise at both common modes and the hold droop
+from block runs at the same corner and mismatch draw, and runs the product
+logic as its sequencer. The sine is coherent, 127 cycles in 1024 samples at
+-0.5 dBFS and 50 kS/s, and ENOB is (SNDR - 1.76) / 6.02 with no correction
+for the signal level. The model against the transistors agrees to 0 LSB on
+the 16 DC code centres at tt, slow and fast (model_dc, model_agreement, at
+most 1 LSB).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 22 22
+
+   * - Figure
+     - Limit
+     - Result
+     - Run
+   * - ENOB at tt (enob_tt, stretch)
+     - 7.7 bits
+     - 7.889 bits
+     - model_sine, ``make model``
+   * - SNDR at tt
+     - 
+     - 49.25 dB
+     - model_sine, ``make model``
+   * - ENOB at slow, 70 C, nominal devices
+     - 
+     - 7.908 bits
+     - model_sine, ``make model``
+   * - ENOB at slow, 70 C, 40 mismatch draws (enob_mismatch)
+     - 7.3 bits in 21 of 40
+     - 7.842 to 7.898 bits, 40 of 40
+     - model_sine, ``signoff sim --samples 40``
+   * - ENOB of 16384 samples, 1021 cycles, at tt and slow 70 C
+     - 
+     - 7.893 and 7.896 bits
+     - ``make model``
+   * - ENOB at slow 70 C over 40 draws with MIM units at 2.8 %/sqrt(area), a what-if
+     - 
+     - 7.821 to 7.921 bits, 40 of 40 at 7.3 or more
+     - ``make model``
+
+An ideal 8-bit quantiser gives 7.914 bits on the same sine. The spectrum of
+the long record at tt is plotted below.
+
+.. image:: img/model_spectrum_tt.png
+   :width: 80 %
 
 8 Static linearity
 ------------------
@@ -170,17 +217,31 @@ section 4. Over 40 draws of the kit's MIM mismatch at tt the worst DNL is
 0.095 to 0.124 LSB. With the unit errors drawn at the 2.8 % over the square
 root of the area in µm² that the array was sized for, a what-if on the
 nominal weights of the extracted array gives a worst DNL of 0.265 LSB, with
-40 of 40 draws within 0.5 LSB (measure/dnl_whatif.py, ``make mc``). DNL and
-INL over all 256 codes come from a slow ramp on the model, which is not built
-yet.
+40 of 40 draws within 0.5 LSB (measure/dnl_whatif.py, ``make mc``).
+
+DNL and INL over all 256 codes come from a slow ramp of 32 conversions a code
+on the model, by code density with an end-point fit (``make model``). They
+include the comparator noise of the block runs.
+
+=========================  ================  ================
+Figure                     tt                slow, 70 C
+=========================  ================  ================
+DNL (LSB)                  -0.125 to 0.187   -0.126 to 0.156
+INL (LSB)                  -0.164 to 0.191   -0.143 to 0.143
+missing codes              0                 0
+=========================  ================  ================
+
+.. image:: img/model_ramp_slow_70.png
+   :width: 80 %
 
 9 Figure of merit
 -----------------
 
-The Walden figure of merit, P / (2^ENOB · fs), needs the model's ENOB and is
-not given yet. With the power row's 126.6 nW at 50 kS/s and the ideal 7.92
-bits of an 8-bit quantiser at -0.5 dBFS it could not be lower than
-10.5 fJ per conversion step.
+The Walden figure of merit is P / (2^ENOB · fs). With the power row's
+126.6 nW at tt, the model's 7.889 bits and 50 kS/s it is 10.7 fJ per
+conversion step. Counting also the 60.8 nW of drive from vdig it is
+15.8 fJ per conversion step. The 0.5 V original reported 75 nW and 7.89 bits,
+about 6.3 fJ per conversion step by the same formula.
 
 10 Area and layout
 ------------------
@@ -228,5 +289,6 @@ was sized for, and the DNL at 2.8 % is given as a what-if in section 8.
 12 Open items
 -------------
 
-The model's rows and its planted fault are not built yet and are listed in
-signoff/pending with their reasons.
+No row of the specification is open. The array is the only analog block
+drawn; the sample switches, drivers, comparator and level shifter are
+simulated from their schematics with estimated wire loads.

@@ -16,6 +16,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "model"))
+import model_records  # noqa: E402
+import sndr  # noqa: E402
+
 IMAGES = ROOT / "doc" / "img"
 BUILD = ROOT / "build"
 
@@ -68,7 +73,63 @@ def dac_step():
     save(figure, "dac_step_slow.png")
 
 
-PLOTS = {"dac_step": dac_step}
+# -----------------------------------------------------------------------------
+# Model: transfer curve with DNL and INL
+# -----------------------------------------------------------------------------
+def codes_of(path):
+    if not path.is_file():
+        raise SystemExit(f"plots: missing {path.relative_to(ROOT)}")
+    return np.array(sndr.read_codes(str(path)))
+
+
+def ramp():
+    folder = BUILD / "model" / "slow_70" / "ramp"
+    codes = codes_of(folder / "model_codes.txt")
+    linearity = table(folder / "ramp_table.txt", 3)
+    inputs = np.array(model_records.ramp_inputs(0.7))
+    if len(inputs) != len(codes):
+        raise SystemExit(f"plots: {len(codes)} ramp codes for {len(inputs)} inputs")
+
+    figure, (transfer, dnl, inl) = plt.subplots(3, 1, figsize=(6.0, 6.4), sharex=False)
+    transfer.step(inputs, codes, where="post", lw=0.8)
+    transfer.set_xlabel("differential input (V)")
+    transfer.set_ylabel("code")
+    dnl.plot(linearity[:, 0], linearity[:, 1], lw=0.8)
+    dnl.set_ylabel("DNL (LSB)")
+    inl.plot(linearity[:, 0], linearity[:, 2], lw=0.8)
+    inl.set_ylabel("INL (LSB)")
+    inl.set_xlabel("code")
+    for axis in (dnl, inl):
+        axis.set_ylim(-0.5, 0.5)
+        axis.set_xlim(0, 255)
+    figure.suptitle("Model, slow 70 C: transfer curve, DNL and INL from a ramp")
+    figure.tight_layout()
+    save(figure, "model_ramp_slow_70.png")
+
+
+# -----------------------------------------------------------------------------
+# Model: spectrum
+# -----------------------------------------------------------------------------
+def spectrum():
+    folder = BUILD / "model" / "tt" / "long_sine"
+    codes = codes_of(folder / "model_codes.txt")
+    power = sndr.power_spectrum(codes)
+    full_scale = (sndr.FULL_SCALE_CODES ** 2) / 2
+    level = 10 * np.log10(np.maximum(power, 1e-30) / full_scale)
+    frequency = np.arange(len(power)) * 50.0 / len(codes)
+
+    figure, axis = plt.subplots()
+    axis.plot(frequency[1:], level[1:], lw=0.5)
+    axis.set_xlim(0, 25)
+    axis.set_ylim(-140, 5)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("power (dBFS)")
+    axis.set_title(f"Model, tt: spectrum of {len(codes)} samples at 50 kS/s")
+    figure.tight_layout()
+    save(figure, "model_spectrum_tt.png")
+
+
+PLOTS = {"dac_step": dac_step, "ramp": ramp, "spectrum": spectrum}
 
 
 def main():

@@ -89,7 +89,7 @@ make tt test
 | `make crossings` | each block's shortest testbench at the corner crossings of `crossings/crossings.toml`, tabled from signoff's own lines (`BENCH=` and `CROSSING=` narrow it) |
 | `make model` | real-number model at typical and at slow 70 C, then a long spectrum, a ramp's DNL and INL and an ENOB what-if at the planned MIM mismatch, written to build/model/records.txt |
 | `make test` | tests of the measurement code and of the model |
-| `make plots` | reruns the datasheet's source runs and redraws its plots in doc/img (installs matplotlib) |
+| `make plots` | runs `make model` and the MSB step at slow, then redraws the datasheet's plots in doc/img (installs matplotlib) |
 | `make logic` | SAR logic self-checking testbench and Icarus reset test, then the logic through the stock OpenROAD flow with its timing at both library corners (`make logic-flow`) |
 | `make signoff` | `signoff run signoff/khusar.toml`, the whole sign-off |
 
