@@ -56,8 +56,9 @@ adc_mid, dac_step, dac_weights, hold_droop) simulate its extracted layout.
      - degrades margin on the binding row
      - The comparator is designed for 0.12 LSB at 70 C.
      - comp_noise at 70 C: 0.063 (tt), 0.061 (slow), 0.068 LSB rms (fast),
-       an estimate from .noise (see case 3 below). The model's ENOB runs are
-       not built yet and are listed in signoff/pending.
+       an estimate from .noise (see case 3 below). The model's ENOB with the
+       block runs' noise: 7.889 bits at tt (model_sine, ``make model``), and
+       7.842 to 7.898 bits over 40 mismatch draws at slow, 70 C.
    * - Cp of Cu/16 with no room for the pair
      - At Cu = 150 fF a pair sized for offset brings Cp to about 40 fF, and
        codes 2 and 253 read 0 and 255.
@@ -115,8 +116,9 @@ adc_mid, dac_step, dac_weights, hold_droop) simulate its extracted layout.
      - The structure is in the SAR logic. The logic's self-checking bench
        fails if a bit of dac_p and the same bit of dac_n are set together at
        any decision edge, or if a plate other than the decided one falls:
-       0 failures.
-       A planted fault in the logic is not built yet (signoff/pending).
+       0 failures. The bench now runs the logic inside the real-number model.
+       The planted fault logic_plate_lower_side (plate controls swapped
+       between the sides) makes it count 2815 failures on a patched copy.
    * - ENOB and settling not tied to the extracted array
      - 10 fF of coupling between the t and x wiring adds 3.3 % to the bridge
        and raises the LSB weights by 3.1 % (about 0.29 LSB rms), which takes
@@ -131,8 +133,9 @@ adc_mid, dac_step, dac_weights, hold_droop) simulate its extracted layout.
        unit. The shield holds t-x coupling to 0.67 fF; a route of x laid
        over t (the planted fault dac_x_over_t) raises it to 8.8 fF and the
        array's own row dac_ratios catches it. dac_settle on the extracted
-       array: 228.1 ns at slow. The model and its weight run are not built
-       yet (signoff/pending, model_sine).
+       array: 228.1 ns at slow. model_sine runs dac_weights on the extracted
+       array in each of its runs, with the same mismatch draw as its other
+       block runs, and feeds the weights to the model.
    * - Noise bench with no valid operating point or bandwidth
      - .noise of a comparator held in evaluation linearises a settled latch,
        and the stop frequency alone decides whether 0.25 LSB is met
