@@ -120,7 +120,7 @@ code_diff_lsb (model_agreement, at most 1 LSB)   tt, slow, fast       0 LSB at e
 
 The ideal 8-bit quantiser gives 49.40 dB and 7.914 bits on the same sine.
 
-The records of ``make model`` are given in the following table.
+The records of ``make model`` of 2026-12-25 are given in the following table.
 
 ======================================  ==============  ========================================
 Record                                  Corner          Result
@@ -129,8 +129,10 @@ long spectrum, 16384 samples            tt              7.893 bits, SNDR 49.28 d
 long spectrum, 16384 samples            slow, 70 C      7.896 bits, SNDR 49.29 dB
 ENOB over 40 draws at 2.8 %/sqrt(µm²)   slow, 70 C      7.820 to 7.921 bits, median 7.892,
                                                         40 of 40 at 7.3 bits or more
-ramp DNL and INL                        tt, slow, 70 C  not measured: the step fails until
-                                                        measure/ramp_linearity.py is in the tree
+ramp DNL                                tt              -0.125 to 0.187 LSB, no missing code
+ramp INL                                tt              -0.164 to 0.191 LSB
+ramp DNL                                slow, 70 C      -0.126 to 0.156 LSB, no missing code
+ramp INL                                slow, 70 C      -0.143 to 0.143 LSB
 ======================================  ==============  ========================================
 
 5 Planted fault
