@@ -21,11 +21,11 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 import adc_codes  # noqa: E402
+import sndr  # noqa: E402
 
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
-PYTHON = sys.executable or "python3"
 
 CODES = 256
 CLOCK_HZ = 450e3
@@ -291,12 +291,13 @@ def run_model(folder, parameters, droop, stimulus, noise_seed, conversions):
     return read_codes(codes_file, conversions)
 
 
-def sndr_figures(codes_file, cycles):
-    command = [PYTHON, os.path.join(ROOT, "measure/sndr.py"), codes_file, "--cycles", str(cycles)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"sndr: exited with {result.returncode}: {result.stderr.strip()}")
-    return read_figures(result.stdout, ["sndr_db", "enob"], "sndr")
+def sndr_figures(codes, cycles):
+    """sndr_db and enob of the model's codes, to the four places that sndr.py prints."""
+    try:
+        figures = sndr.sine_figures(codes, cycles)
+    except sndr.CodesError as error:
+        raise BenchError(f"sndr: {error}")
+    return {name: round(figures[name], 4) for name in ("sndr_db", "enob")}
 
 
 # -----------------------------------------------------------------------------
@@ -307,8 +308,8 @@ def sine_bench(settings):
     parameters, droop = model_parameters(figures, settings["vref"])
     stimulus = sine_stimulus(settings["vref"])
     folder = os.path.join(settings["dir"], "model")
-    run_model(folder, parameters, droop, stimulus, settings["noise_seed"], SINE_SAMPLES)
-    result = sndr_figures(os.path.join(folder, "model_codes.txt"), SINE_CYCLES)
+    codes = run_model(folder, parameters, droop, stimulus, settings["noise_seed"], SINE_SAMPLES)
+    result = sndr_figures(codes, SINE_CYCLES)
 
     report_blocks(figures, settings["vref"])
     print(f"sndr_db = {result['sndr_db']:.3f}")

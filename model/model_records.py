@@ -14,7 +14,6 @@ import argparse
 import os
 import random
 import statistics
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -22,6 +21,7 @@ import model_bench  # noqa: E402
 
 sys.path.insert(0, os.path.join(model_bench.ROOT, "measure"))
 import dnl_whatif  # noqa: E402
+import ramp_linearity  # noqa: E402
 
 RAMP_HITS = 32
 RAMP_OVERDRIVE_LSB = 4
@@ -50,26 +50,25 @@ def ramp_record(folder, vref, figures):
     inputs = ramp_inputs(vref)
     codes = model_bench.run_model(folder, parameters, droop, model_bench.dc_stimulus(vref, inputs),
                                   model_bench.NOISE_SEED_BASE, len(inputs))
-    codes_file = os.path.join(folder, "model_codes.txt")
-    table = os.path.join(folder, "ramp_table.txt")
-    script = os.path.join(model_bench.ROOT, "measure/ramp_linearity.py")
-    if not os.path.isfile(script):
-        raise RecordError("measure/ramp_linearity.py is not in the tree, so the ramp of "
-                          f"{len(codes)} codes in {codes_file} is not measured")
-    result = subprocess.run([model_bench.PYTHON, script, codes_file, "--table", table],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RecordError(f"ramp_linearity: exited with {result.returncode}: "
-                          f"{result.stderr.strip()}")
-    return model_bench.read_figures(result.stdout, RAMP_FIGURES, "ramp_linearity")
+    try:
+        dnl, inl, missing = ramp_linearity.linearity(codes)
+        ramp_linearity.write_table(os.path.join(folder, "ramp_table.txt"), dnl, inl)
+    except ramp_linearity.RampError as error:
+        raise RecordError(f"ramp_linearity: {error}")
+    dnl_max, dnl_min, _ = ramp_linearity.extremes(dnl)
+    inl_max, inl_min, _ = ramp_linearity.extremes(inl)
+    values = (dnl_max, dnl_min, inl_max, inl_min)
+    result = {name: round(value, 4) for name, value in zip(RAMP_FIGURES, values)}
+    result["missing_codes"] = missing
+    return result
 
 
 def sine_record(folder, vref, figures, samples, cycles):
     parameters, droop = model_bench.model_parameters(figures, vref)
     stimulus = model_bench.sine_stimulus(vref, samples=samples, cycles=cycles)
-    model_bench.run_model(folder, parameters, droop, stimulus, model_bench.NOISE_SEED_BASE,
-                          samples)
-    return model_bench.sndr_figures(os.path.join(folder, "model_codes.txt"), cycles)
+    codes = model_bench.run_model(folder, parameters, droop, stimulus,
+                                  model_bench.NOISE_SEED_BASE, samples)
+    return model_bench.sndr_figures(codes, cycles)
 
 
 def mismatch_whatif(folder, vref, figures, draws=dnl_whatif.DRAWS, seed=dnl_whatif.DRAW_SEED):
