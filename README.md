@@ -104,7 +104,7 @@ which CI prints, with the reason it is still open.
 A clean clone's CI run of 2026-12-25 (`.ci/run`, empty HOME, 8 cores) ended
 in `SIGNOFF PASS` for both configurations, signoff/dac_array.toml and
 signoff/khusar.toml, with all four planted faults of khusar caught and the
-one of dac_array caught. It took 16 min 22 s of wall time and 66 min of CPU,
+one of dac_array caught. It took 18 min 32 s of wall time and 73 min of CPU,
 most of it model_sine's 41 runs and their rerun under the planted DAC wiring
 fault. CI prints each bench's count of decks run and their time.
 
