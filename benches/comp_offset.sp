@@ -1,4 +1,4 @@
-Khusar comparator trip point and decision time at 0.35 V and near 0 V
+Khusar comparator trip point over the decisions' common modes, and decision time
 * ============================================================================
 * comp_offset.sp  --  comparator offset, its shift and decision time
 * ============================================================================
@@ -66,14 +66,27 @@ save v(clk) v(dec) v(outp) v(outn)
 * ----------------------------------------------------------------------------
 * Search settings
 * ----------------------------------------------------------------------------
-* The two common modes are the top plates at the start of a conversion and
-* after the last bit (127/128 of the 0.35 V common mode removed).
-let cm_list    = vector(2)
+* The common modes are those of the top plates at each of the eight
+* decisions. Set-and-down switching halves the remaining common mode at
+* every step, and the last decision sits at 127/128 of 0.35 V removed.
+let cm_list    = vector(8)
 let cm_list[0] = 0.35
-let cm_list[1] = 0.0027
-let trip       = vector(2)
-let span       = 0.04
-let steps      = 12
+let cm_list[1] = 0.175
+let cm_list[2] = 0.0875
+let cm_list[3] = 0.04375
+let cm_list[4] = 0.021875
+let cm_list[5] = 0.0109375
+let cm_list[6] = 0.00546875
+let cm_list[7] = 0.0027
+let last_cm    = 7
+let trip       = vector(8)
+* The first common mode searches 40 mV either side of zero. The others
+* search 16 mV either side of the first trip point, in fewer steps to the
+* same resolution of about 20 uV.
+let wide_span  = 0.04
+let wide_steps = 12
+let span       = 0.016
+let steps      = 11
 let overdrive  = 0.1*5.469e-3
 let half       = 1/900e3
 let t_first    = 50e-9
@@ -103,19 +116,27 @@ let found       = 0
 * has been seen to stop the next one at its first point, so a run that
 * holds fewer than three points is repeated.
 let k = 0
-repeat 2
+repeat 8
   let cm = cm_list[k]
+  let centre = 0
+  let width  = wide_span
+  let nsteps = wide_steps
+  if k > 0
+    let centre = trip[0]
+    let width  = span
+    let nsteps = steps
+  end
   stop when v(dec) > $&dec_high
   stop when v(outn) > $&out_high when v(outp) < $&out_low
 
 * ----------------------------------------------------------------------------
 * Bracket ends
 * ----------------------------------------------------------------------------
-* Both ends must give clean, opposite decisions within the evaluation at both
-* common modes (four in all), or no offset is printed. The low end must leave
-* dec low with the outputs decided, and the high end must raise dec.
-  let vp = cm - span/2
-  let vn = cm + span/2
+* Both ends must give clean, opposite decisions within the evaluation at
+* every common mode, or no offset is printed. The low end must leave dec low
+* with the outputs decided, and the high end must raise dec.
+  let vp = cm + (centre - width)/2
+  let vn = cm - (centre - width)/2
   alter @vinp[pwl] = [ 0 $&vp ]
   alter @vinn[pwl] = [ 0 $&vn ]
   tran 1n $&t_end 0 $&max_step
@@ -129,8 +150,8 @@ repeat 2
   end
   destroy all
 
-  let vp = cm + span/2
-  let vn = cm - span/2
+  let vp = cm + (centre + width)/2
+  let vn = cm - (centre + width)/2
   alter @vinp[pwl] = [ 0 $&vp ]
   alter @vinn[pwl] = [ 0 $&vn ]
   tran 1n $&t_end 0 $&max_step
@@ -150,9 +171,11 @@ repeat 2
 * close to the trip point to resolve within the evaluation leaves dec low,
 * as the logic would read it, but at the slow corner that window is far
 * below the 20 uV resolution of the search.
-  let lo = -span
-  let hi = span
-  repeat $&steps
+  let lo = centre - width
+  let hi = centre + width
+  let step = 0
+  while step < nsteps
+    let step = step + 1
     let mid = (lo + hi)/2
     let vp = cm + mid/2
     let vn = cm - mid/2
@@ -175,57 +198,63 @@ repeat 2
   delete all
 
 * ----------------------------------------------------------------------------
-* Decision time at dec
+* Decision time at dec, first and last common mode
 * ----------------------------------------------------------------------------
 * The level shifter holds the last decision through the reset, so each timed
 * evaluation follows one of the opposite sign: the low bracket end, then the
 * trip point plus 0.1 LSB (dec rises), then minus 0.1 LSB (dec falls). Both
 * states are checked at the clock edge. Each reading starts at a value that
 * fails its check, since a failed meas keeps its old value.
-  let t_step1 = t_first + 1.5*half
-  let t_step2 = t_first + 3.5*half
-  let vp0 = cm - span/2
-  let vn0 = cm + span/2
-  let vp1 = cm + (trip[k] + overdrive)/2
-  let vn1 = cm - (trip[k] + overdrive)/2
-  let vp2 = cm + (trip[k] - overdrive)/2
-  let vn2 = cm - (trip[k] - overdrive)/2
-  let t_step1_end = t_step1 + 2e-9
-  let t_step2_end = t_step2 + 2e-9
-  alter @vinp[pwl] = [ 0 $&vp0 $&t_step1 $&vp0 $&t_step1_end $&vp1 $&t_step2 $&vp1 $&t_step2_end $&vp2 ]
-  alter @vinn[pwl] = [ 0 $&vn0 $&t_step1 $&vn0 $&t_step1_end $&vn1 $&t_step2 $&vn1 $&t_step2_end $&vn2 ]
-  tran 1n $&t_long 0 $&max_step
-  if length(time) < 3
-    destroy all
+  if k = 0 | k = last_cm
+    let timed = 0
+    if k > 0
+      let timed = 1
+    end
+    let t_step1 = t_first + 1.5*half
+    let t_step2 = t_first + 3.5*half
+    let vp0 = cm + (centre - width)/2
+    let vn0 = cm - (centre - width)/2
+    let vp1 = cm + (trip[k] + overdrive)/2
+    let vn1 = cm - (trip[k] + overdrive)/2
+    let vp2 = cm + (trip[k] - overdrive)/2
+    let vn2 = cm - (trip[k] - overdrive)/2
+    let t_step1_end = t_step1 + 2e-9
+    let t_step2_end = t_step2 + 2e-9
+    alter @vinp[pwl] = [ 0 $&vp0 $&t_step1 $&vp0 $&t_step1_end $&vp1 $&t_step2 $&vp1 $&t_step2_end $&vp2 ]
+    alter @vinn[pwl] = [ 0 $&vn0 $&t_step1 $&vn0 $&t_step1_end $&vn1 $&t_step2 $&vn1 $&t_step2_end $&vn2 ]
     tran 1n $&t_long 0 $&max_step
-  end
+    if length(time) < 3
+      destroy all
+      tran 1n $&t_long 0 $&max_step
+    end
 
-  let level     = 0.5*vdig_level
-  let t_clock2  = -1
-  let t_clock3  = -1
-  let dec2      = 10
-  let dec3      = -1
-  let t_rise    = -1
-  let t_fall    = -1
-  meas tran t_clock2 when v(clk)=$&level rise=2
-  meas tran t_clock3 when v(clk)=$&level rise=3
-  if t_clock2 > 0
-    meas tran dec2 find v(dec) at=$&t_clock2
-    meas tran t_rise when v(dec)=$&level rise=1 td=$&t_clock2
+    let level     = 0.5*vdig_level
+    let t_clock2  = -1
+    let t_clock3  = -1
+    let dec2      = 10
+    let dec3      = -1
+    let t_rise    = -1
+    let t_fall    = -1
+    meas tran t_clock2 when v(clk)=$&level rise=2
+    meas tran t_clock3 when v(clk)=$&level rise=3
+    if t_clock2 > 0
+      meas tran dec2 find v(dec) at=$&t_clock2
+      meas tran t_rise when v(dec)=$&level rise=1 td=$&t_clock2
+    end
+    if t_clock3 > 0
+      meas tran dec3 find v(dec) at=$&t_clock3
+      meas tran t_fall when v(dec)=$&level fall=1 td=$&t_clock3
+    end
+    if dec2 < 0.1*vdig_level and t_rise > t_clock2 and t_rise < t_clock2 + half
+      let decision_ns[2*timed] = (t_rise - t_clock2)*1e9
+      let found = found + 1
+    end
+    if dec3 > 0.9*vdig_level and t_fall > t_clock3 and t_fall < t_clock3 + half
+      let decision_ns[2*timed+1] = (t_fall - t_clock3)*1e9
+      let found = found + 1
+    end
+    destroy all
   end
-  if t_clock3 > 0
-    meas tran dec3 find v(dec) at=$&t_clock3
-    meas tran t_fall when v(dec)=$&level fall=1 td=$&t_clock3
-  end
-  if dec2 < 0.1*vdig_level and t_rise > t_clock2 and t_rise < t_clock2 + half
-    let decision_ns[2*k] = (t_rise - t_clock2)*1e9
-    let found = found + 1
-  end
-  if dec3 > 0.9*vdig_level and t_fall > t_clock3 and t_fall < t_clock3 + half
-    let decision_ns[2*k+1] = (t_fall - t_clock3)*1e9
-    let found = found + 1
-  end
-  destroy all
 
   let k = k + 1
 end
@@ -233,14 +262,40 @@ end
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-if clean = 4
+* The shift is the trip point at each later decision's common mode less the
+* one at 0.35 V, the worst of them with its sign.
+if clean = 16
   let offset_mv     = trip[0]*1000
-  let offset_low_mv = trip[1]*1000
-  let shift_mv      = offset_low_mv - offset_mv
-  let shift_pass    = 0
+  let offset_low_mv = trip[last_cm]*1000
+  let shift_mv      = 0
+  let k = 1
+  repeat 7
+    let difference = (trip[k] - trip[0])*1000
+    if abs(difference) > abs(shift_mv)
+      let shift_mv = difference
+    end
+    let k = k + 1
+  end
+  let shift_pass = 0
   if abs(shift_mv) < 2.734
     let shift_pass = 1
   end
+  let offset_cm0_mv = trip[0]*1000
+  let offset_cm1_mv = trip[1]*1000
+  let offset_cm2_mv = trip[2]*1000
+  let offset_cm3_mv = trip[3]*1000
+  let offset_cm4_mv = trip[4]*1000
+  let offset_cm5_mv = trip[5]*1000
+  let offset_cm6_mv = trip[6]*1000
+  let offset_cm7_mv = trip[7]*1000
+  echo offset_cm0_mv = $&offset_cm0_mv
+  echo offset_cm1_mv = $&offset_cm1_mv
+  echo offset_cm2_mv = $&offset_cm2_mv
+  echo offset_cm3_mv = $&offset_cm3_mv
+  echo offset_cm4_mv = $&offset_cm4_mv
+  echo offset_cm5_mv = $&offset_cm5_mv
+  echo offset_cm6_mv = $&offset_cm6_mv
+  echo offset_cm7_mv = $&offset_cm7_mv
   echo offset_mv = $&offset_mv
   echo offset_low_mv = $&offset_low_mv
   echo shift_mv = $&shift_mv
@@ -249,7 +304,7 @@ else
   echo comp_offset: a bracket end gave no clean decision and no offset is printed
 end
 
-if clean = 4 and found = 4
+if clean = 16 and found = 4
   let decision_p_ns     = decision_ns[0]
   let decision_n_ns     = decision_ns[1]
   let decision_p_low_ns = decision_ns[2]
