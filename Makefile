@@ -96,6 +96,7 @@ signoff: cosim layout-gds
 # PYTHON_EXE must hold the klayout module.
 layout-gds:
 	$(PYTHON_EXE) layout/dac_array.py
+	$(PYTHON_EXE) layout/level_shifter.py
 
 layout: layout-gds
 	$(SIGNOFF) run signoff/dac_array.toml

@@ -20,8 +20,4 @@ xkqb  qb   q    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=
 * output buffer
 xyp   y    q    vdig vdig sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xyn   y    q    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire load estimates
-cwq   q    vss  0.5f
-cwqb  qb   vss  0.5f
 .ends
