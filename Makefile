@@ -97,6 +97,7 @@ signoff: cosim layout-gds
 layout-gds:
 	$(PYTHON_EXE) layout/dac_array.py
 	$(PYTHON_EXE) layout/dac_driver.py
+	$(PYTHON_EXE) layout/level_shifter.py
 
 layout: layout-gds
 	$(SIGNOFF) run signoff/dac_array.toml
