@@ -91,11 +91,12 @@ signoff: cosim layout-gds
 	$(SIGNOFF) run $(CONFIG)
 
 # -----------------------------------------------------------------------------
-# Capacitor array layout
+# Drawn layouts
 # -----------------------------------------------------------------------------
 # PYTHON_EXE must hold the klayout module.
 layout-gds:
 	$(PYTHON_EXE) layout/dac_array.py
+	$(PYTHON_EXE) layout/sample_switch.py
 
 layout: layout-gds
 	$(SIGNOFF) run signoff/dac_array.toml
