@@ -25,7 +25,8 @@ LABEL = {LI1: (67, 5)}
 # -----------------------------------------------------------------------------
 # Devices and rules
 # -----------------------------------------------------------------------------
-WIDTH = 0.42         # both devices
+TRACK_WIDTH = 0.42
+RESET_WIDTH = 0.84
 TRACK_LENGTH = 0.6
 RESET_LENGTH = 0.5
 TERMINAL = 0.29      # diffusion past the gate, as ad and as in the schematic
@@ -38,7 +39,7 @@ TAP_SIDE = 0.41
 
 # reset device at the bottom, track device above it
 RESET_Y = 0.0
-TRACK_Y = WIDTH + DIFF_GAP
+TRACK_Y = RESET_WIDTH + DIFF_GAP
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -76,26 +77,26 @@ def contact(x, y, net=None):
 # -----------------------------------------------------------------------------
 # t sits at the upper left and x at the lower right, on opposite corners of
 # the cell, to keep their coupling small.
-def transistor(bottom, length, left_net, right_net):
+def transistor(bottom, length, width, left_net, right_net):
     half = length / 2
-    box(DIFF, -half - TERMINAL, bottom, half + TERMINAL, bottom + WIDTH)
-    middle = bottom + WIDTH / 2
+    box(DIFF, -half - TERMINAL, bottom, half + TERMINAL, bottom + width)
+    middle = bottom + width / 2
     contact(-half - TERMINAL / 2, middle, left_net)
     contact(half + TERMINAL / 2, middle, right_net)
 
 
-transistor(TRACK_Y, TRACK_LENGTH, "t", "vin")
-transistor(RESET_Y, RESET_LENGTH, "vrefp", "x")
+transistor(TRACK_Y, TRACK_LENGTH, TRACK_WIDTH, "t", "vin")
+transistor(RESET_Y, RESET_LENGTH, RESET_WIDTH, "vrefp", "x")
 
 # -----------------------------------------------------------------------------
 # Gate
 # -----------------------------------------------------------------------------
 # One poly line serves both gates and steps from one length to the other in
 # the middle of the gap between the diffusions.
-step_y = WIDTH + DIFF_GAP / 2
+step_y = RESET_WIDTH + DIFF_GAP / 2
 box(POLY, -RESET_LENGTH / 2, RESET_Y - ENDCAP, RESET_LENGTH / 2, step_y)
 
-gate_contact_y = TRACK_Y + WIDTH + 0.25 + CONTACT / 2
+gate_contact_y = TRACK_Y + TRACK_WIDTH + 0.25 + CONTACT / 2
 poly_top = gate_contact_y + CONTACT / 2 + 0.08
 box(POLY, -TRACK_LENGTH / 2, step_y, TRACK_LENGTH / 2, poly_top)
 
@@ -116,7 +117,7 @@ contact(0.0, tap_y, "vss")
 # Implants
 # -----------------------------------------------------------------------------
 outer = TRACK_LENGTH / 2 + TERMINAL + IMPLANT
-box(NSDM, -outer, RESET_Y - IMPLANT, outer, TRACK_Y + WIDTH + IMPLANT)
+box(NSDM, -outer, RESET_Y - IMPLANT, outer, TRACK_Y + TRACK_WIDTH + IMPLANT)
 box(PSDM, -TAP_SIDE / 2 - IMPLANT, tap_top - TAP_SIDE - IMPLANT,
     TAP_SIDE / 2 + IMPLANT, tap_top + IMPLANT)
 
