@@ -9,6 +9,7 @@ the model's parameters from their figures, converts on the model in Icarus
 and judges the codes. Every block deck is assembled as sign-off assembles a
 deck bench (the run's header, the cell netlist, then the deck), so a sample
 draws the same mismatch in each block as the block's own bench does.
+model_sine converts a coherent sine and a slow ramp from the same block runs.
 """
 
 import argparse
@@ -21,6 +22,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 import adc_codes  # noqa: E402
+import ramp_linearity  # noqa: E402
 import sndr  # noqa: E402
 
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
@@ -41,12 +43,19 @@ SINE_DBFS = -0.5
 NOISE_SEED_BASE = 7001
 ENOB_LIMIT = 7.3
 
+# The ramp overdrives each end by more than the largest comparator offset
+# that the sine survives, so that codes 0 and 255 are always reached and
+# every inner code can be counted.
+RAMP_HITS = 16
+RAMP_OVERDRIVE_LSB = 8
+
 # -----------------------------------------------------------------------------
 # Blocks
 # -----------------------------------------------------------------------------
 # The common modes of the offset and noise figures are those of the
 # comp_offset and comp_noise decks (cm_list), and the droop levels those of
 # hold_droop (code centres, P side above and N side below the common mode).
+TRIP_CMS = (0.35, 0.175, 0.0875, 0.04375, 0.021875, 0.0109375, 0.00546875, 0.0027)
 CM_HIGH = 0.35
 CM_LOW = 0.0027
 DROOP_CODES = (255, 225, 192, 128)
@@ -61,7 +70,7 @@ WHOLE_DECK = ("adc_dc", "benches/adc_dc.sp")
 
 BLOCK_FIGURES = {
     "dac_weights": [f"weight_{side}{bit}_v" for side in "pn" for bit in range(BITS - 1, -1, -1)],
-    "comp_offset": ["offset_mv", "offset_low_mv"],
+    "comp_offset": [f"offset_cm{point}_mv" for point in range(len(TRIP_CMS))],
     "comp_noise": ["noise_cm_high_mv", "noise_cm_low_mv"],
     "hold_droop": [f"droop_{code}{side}_mv" for code in DROOP_CODES for side in "pn"],
 }
@@ -104,7 +113,11 @@ def read_figures(text, names, source):
 
 
 def model_parameters(figures, vref):
-    """Return the model's block parameters as (name, value) pairs and droop points."""
+    """Return the model's block parameters as (name, value) pairs and its tables.
+
+    The tables are the trip points against common mode and the droop against
+    sampled level, each as (abscissa, value) pairs in ascending order.
+    """
     if not vref > 0:
         raise BenchError("vref must be positive")
     lsb = 2 * vref / CODES
@@ -120,8 +133,6 @@ def model_parameters(figures, vref):
     parameters += [
         ("cm_high", CM_HIGH),
         ("cm_low", CM_LOW),
-        ("trip_high", figures["offset_mv"] * 1e-3),
-        ("trip_low", figures["offset_low_mv"] * 1e-3),
         ("noise_high", figures["noise_cm_high_mv"] * 1e-3),
         ("noise_low", figures["noise_cm_low_mv"] * 1e-3),
         ("hold_time", HOLD_CLOCKS / CLOCK_HZ * 1e9),
@@ -129,13 +140,16 @@ def model_parameters(figures, vref):
     if figures["noise_cm_high_mv"] < 0 or figures["noise_cm_low_mv"] < 0:
         raise BenchError("comparator noise is negative")
 
+    trip = sorted((cm, figures[f"offset_cm{point}_mv"] * 1e-3)
+                  for point, cm in enumerate(TRIP_CMS))
+
     droop = []
     for code in DROOP_CODES:
         offset = (code - (CODES - 1) / 2) * lsb / 2
         droop.append((common_mode + offset, figures[f"droop_{code}p_mv"] * 1e-3))
         droop.append((common_mode - offset, figures[f"droop_{code}n_mv"] * 1e-3))
     droop.sort()
-    return parameters, droop
+    return parameters, {"trip": trip, "droop": droop}
 
 
 def sine_stimulus(vref, samples=SINE_SAMPLES, cycles=SINE_CYCLES, dbfs=SINE_DBFS):
@@ -146,6 +160,15 @@ def sine_stimulus(vref, samples=SINE_SAMPLES, cycles=SINE_CYCLES, dbfs=SINE_DBFS
             ("samples", samples), ("cycles", cycles)]
 
 
+def ramp_inputs(vref, hits=RAMP_HITS, overdrive=RAMP_OVERDRIVE_LSB):
+    """Differential inputs of a slow ramp, hits a code, overdriving both ends."""
+    lsb = 2 * vref / CODES
+    low = -vref - overdrive * lsb
+    high = vref + overdrive * lsb
+    count = hits * (CODES + 2 * overdrive)
+    return [low + (high - low) * index / (count - 1) for index in range(count)]
+
+
 def dc_stimulus(vref, inputs):
     if not inputs:
         raise BenchError("no DC inputs")
@@ -153,13 +176,14 @@ def dc_stimulus(vref, inputs):
             + [("input", value) for value in inputs])
 
 
-def write_parameters(path, parameters, droop, stimulus, noise_seed):
+def write_parameters(path, parameters, tables, stimulus, noise_seed):
     with open(path, "w") as handle:
         for name, value in stimulus + parameters:
             handle.write(f"{name} {value:.9g}\n")
         handle.write(f"noise_seed {noise_seed}\n")
-        for level, move in droop:
-            handle.write(f"droop {level:.9g} {move:.9g}\n")
+        for table, points in tables.items():
+            for abscissa, value in points:
+                handle.write(f"{table} {abscissa:.9g} {value:.9g}\n")
 
 
 def read_codes(path, expected):
@@ -264,13 +288,13 @@ def read_block_figures(path):
     return figures.pop("vref"), figures
 
 
-def run_model(folder, parameters, droop, stimulus, noise_seed, conversions):
+def run_model(folder, parameters, tables, stimulus, noise_seed, conversions):
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     parameter_file = os.path.join(folder, "model_parameters.txt")
     codes_file = os.path.join(folder, "model_codes.txt")
     image = os.path.join(folder, "sar_adc_model.vvp")
-    write_parameters(parameter_file, parameters, droop, stimulus, noise_seed)
+    write_parameters(parameter_file, parameters, tables, stimulus, noise_seed)
 
     sources = [os.path.join(ROOT, path) for path in
                ("model/sar_adc_model_tb.sv", "model/sar_adc_model.sv", "rtl/sar_logic.sv")]
@@ -300,21 +324,38 @@ def sndr_figures(codes, cycles):
     return {name: round(figures[name], 4) for name in ("sndr_db", "enob")}
 
 
+def missing_codes(codes):
+    """Count of codes 1 to 254 that a ramp overdriving both ends never gives."""
+    try:
+        _, _, missing = ramp_linearity.linearity(codes)
+    except ramp_linearity.RampError as error:
+        raise BenchError(f"ramp_linearity: {error}")
+    return missing
+
+
 # -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
 def sine_bench(settings):
     figures = run_blocks(settings)
-    parameters, droop = model_parameters(figures, settings["vref"])
+    parameters, tables = model_parameters(figures, settings["vref"])
+
     stimulus = sine_stimulus(settings["vref"])
-    folder = os.path.join(settings["dir"], "model")
-    codes = run_model(folder, parameters, droop, stimulus, settings["noise_seed"], SINE_SAMPLES)
+    codes = run_model(os.path.join(settings["dir"], "model"), parameters, tables, stimulus,
+                      settings["noise_seed"], SINE_SAMPLES)
     result = sndr_figures(codes, SINE_CYCLES)
+
+    inputs = ramp_inputs(settings["vref"])
+    codes = run_model(os.path.join(settings["dir"], "model_ramp"), parameters, tables,
+                      dc_stimulus(settings["vref"], inputs), settings["noise_seed"], len(inputs))
+    missing = missing_codes(codes)
 
     report_blocks(figures, settings["vref"])
     print(f"sndr_db = {result['sndr_db']:.3f}")
     print(f"enob = {result['enob']:.4f}")
     print(f"enob_pass = {1 if result['enob'] >= ENOB_LIMIT else 0}")
+    print(f"missing_codes = {missing}")
+    print(f"no_missing_pass = {1 if missing == 0 else 0}")
 
 
 def dc_bench(settings):
@@ -330,9 +371,9 @@ def dc_bench(settings):
     transistor_codes = [code for code, _, _ in conversions]
 
     figures = run_blocks(settings)
-    parameters, droop = model_parameters(figures, settings["vref"])
+    parameters, tables = model_parameters(figures, settings["vref"])
     stimulus = dc_stimulus(settings["vref"], inputs)
-    model_codes = run_model(os.path.join(settings["dir"], "model"), parameters, droop,
+    model_codes = run_model(os.path.join(settings["dir"], "model"), parameters, tables,
                             stimulus, settings["noise_seed"], len(inputs))
 
     report_blocks(figures, settings["vref"])
@@ -345,8 +386,8 @@ def dc_bench(settings):
 def report_blocks(figures, vref):
     lsb_mv = 2 * vref / CODES * 1e3
     droops = [figures[name] for name in BLOCK_FIGURES["hold_droop"]]
-    print(f"trip_high_mv = {figures['offset_mv']:.4f}")
-    print(f"trip_low_mv = {figures['offset_low_mv']:.4f}")
+    for point in range(len(TRIP_CMS)):
+        print(f"trip_cm{point}_mv = {figures[f'offset_cm{point}_mv']:.4f}")
     print(f"noise_high_mv = {figures['noise_cm_high_mv']:.4f}")
     print(f"noise_low_mv = {figures['noise_cm_low_mv']:.4f}")
     print(f"droop_spread_lsb = {(max(droops) - min(droops)) / lsb_mv:.4f}")

@@ -37,18 +37,10 @@ class RecordError(Exception):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-def ramp_inputs(vref, hits=RAMP_HITS, overdrive=RAMP_OVERDRIVE_LSB):
-    lsb = 2 * vref / model_bench.CODES
-    low = -vref - overdrive * lsb
-    high = vref + overdrive * lsb
-    count = hits * (model_bench.CODES + 2 * overdrive)
-    return [low + (high - low) * index / (count - 1) for index in range(count)]
-
-
 def ramp_record(folder, vref, figures):
-    parameters, droop = model_bench.model_parameters(figures, vref)
-    inputs = ramp_inputs(vref)
-    codes = model_bench.run_model(folder, parameters, droop, model_bench.dc_stimulus(vref, inputs),
+    parameters, tables = model_bench.model_parameters(figures, vref)
+    inputs = model_bench.ramp_inputs(vref, hits=RAMP_HITS, overdrive=RAMP_OVERDRIVE_LSB)
+    codes = model_bench.run_model(folder, parameters, tables, model_bench.dc_stimulus(vref, inputs),
                                   model_bench.NOISE_SEED_BASE, len(inputs))
     try:
         dnl, inl, missing = ramp_linearity.linearity(codes)
@@ -64,9 +56,9 @@ def ramp_record(folder, vref, figures):
 
 
 def sine_record(folder, vref, figures, samples, cycles):
-    parameters, droop = model_bench.model_parameters(figures, vref)
+    parameters, tables = model_bench.model_parameters(figures, vref)
     stimulus = model_bench.sine_stimulus(vref, samples=samples, cycles=cycles)
-    codes = model_bench.run_model(folder, parameters, droop, stimulus,
+    codes = model_bench.run_model(folder, parameters, tables, stimulus,
                                   model_bench.NOISE_SEED_BASE, samples)
     return model_bench.sndr_figures(codes, cycles)
 

@@ -19,18 +19,19 @@ module sar_adc_model (
   // The testbench loads these from the block runs before the clock starts.
   // Weights are the fall of a top plate when that plate is pulled down, in V.
   // The trip point is the differential top-plate voltage at which dec turns,
-  // given at two common modes and taken as linear in between, and so is the
-  // rms input noise. Droop is the move of a top plate over hold_time, given
-  // against the level sampled on it.
+  // given at the common mode of each decision. The rms input noise is given
+  // at two common modes and taken as linear in between. Droop is the move of
+  // a top plate over hold_time, given against the level sampled on it.
+  localparam int  TRIP_POINTS    = 8;
   localparam int  DROOP_POINTS   = 8;
   localparam real DECISION_DELAY = 100.0;
 
   real    weight_p [0:6];
   real    weight_n [0:6];
+  real    trip_cm    [0:TRIP_POINTS-1];
+  real    trip_level [0:TRIP_POINTS-1];
   real    cm_high;
   real    cm_low;
-  real    trip_high;
-  real    trip_low;
   real    noise_high;
   real    noise_low;
   real    droop_level [0:DROOP_POINTS-1];
@@ -75,6 +76,23 @@ module sar_adc_model (
         return droop_move[point-1] + share * (droop_move[point] - droop_move[point-1]);
       end
     return droop_move[DROOP_POINTS-1];
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Trip point against the common mode
+  // ---------------------------------------------------------------------------
+  // Piecewise linear through the points, which the testbench loads in
+  // ascending common mode, and held flat beyond the end points.
+  function automatic real trip_at(input real common_mode);
+    real share;
+    if (common_mode <= trip_cm[0])
+      return trip_level[0];
+    for (int point = 1; point < TRIP_POINTS; point++)
+      if (common_mode <= trip_cm[point]) begin
+        share = (common_mode - trip_cm[point-1]) / (trip_cm[point] - trip_cm[point-1]);
+        return trip_level[point-1] + share * (trip_level[point] - trip_level[point-1]);
+      end
+    return trip_level[TRIP_POINTS-1];
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -128,13 +146,14 @@ module sar_adc_model (
   // ---------------------------------------------------------------------------
   // Comparator
   // ---------------------------------------------------------------------------
-  // dec = 1 when tp - tn + noise lies above the trip point. The level
-  // shifter holds dec through the reset, so it changes only at a decision.
+  // dec = 1 when tp - tn + noise lies above the trip point at the common
+  // mode (tp + tn) / 2. The level shifter holds dec through the reset, so it
+  // changes only at a decision.
   real top_plate_p;
   real top_plate_n;
   real common_mode;
-  real cm_share;
   real trip;
+  real noise_share;
   real noise_rms;
   real noise;
 
@@ -149,9 +168,9 @@ module sar_adc_model (
     top_plate_p = top_p();
     top_plate_n = top_n();
     common_mode = (top_plate_p + top_plate_n) / 2.0;
-    cm_share    = (common_mode - cm_low) / (cm_high - cm_low);
-    trip        = trip_low  + cm_share * (trip_high  - trip_low);
-    noise_rms   = noise_low + cm_share * (noise_high - noise_low);
+    trip        = trip_at(common_mode);
+    noise_share = (common_mode - cm_low) / (cm_high - cm_low);
+    noise_rms   = noise_low + noise_share * (noise_high - noise_low);
     noise       = noise_rms * gaussian();
     dec <= #(DECISION_DELAY) (top_plate_p - top_plate_n + noise > trip);
   end

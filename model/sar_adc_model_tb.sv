@@ -10,8 +10,9 @@ module sar_adc_model_tb;
   // ---------------------------------------------------------------------------
   // +parameters=FILE holds one "name value" pair a line, written by
   // model/model_bench.py. Every name of name_index must appear exactly once.
-  // input lines list DC inputs in order in place of the sine, and droop lines
-  // give a level and its droop. +codes=FILE receives one code a line.
+  // input lines list DC inputs in order in place of the sine, trip lines give
+  // a common mode and its trip point, and droop lines give a level and its
+  // droop. +codes=FILE receives one code a line.
   localparam int  MAX_INPUTS = 16384;
   localparam real CLOCK_HZ   = 450.0e3;
   localparam real PERIOD_NS  = 1.0e9 / CLOCK_HZ;
@@ -52,9 +53,10 @@ module sar_adc_model_tb;
   // Parameter file
   // ---------------------------------------------------------------------------
   // Each scalar name has a number, so that a missing or repeated one is found.
-  localparam int NAMES = 26;
+  localparam int NAMES = 24;
 
   integer seen [0:NAMES-1];
+  integer trip_count;
   integer droop_count;
 
   function automatic integer name_index(input string name);
@@ -65,21 +67,19 @@ module sar_adc_model_tb;
     if (name == "cycles")         return 3;
     if (name == "cm_high")        return 4;
     if (name == "cm_low")         return 5;
-    if (name == "trip_high")      return 6;
-    if (name == "trip_low")       return 7;
-    if (name == "noise_high")     return 8;
-    if (name == "noise_low")      return 9;
-    if (name == "hold_time")      return 10;
-    if (name == "noise_seed")     return 11;
+    if (name == "noise_high")     return 6;
+    if (name == "noise_low")      return 7;
+    if (name == "hold_time")      return 8;
+    if (name == "noise_seed")     return 9;
     if (name.len() == 9 && name.substr(0, 7) == "weight_p") begin
       digit = name.substr(8, 8);
       if (digit >= "0" && digit <= "6")
-        return 12 + digit.atoi();
+        return 10 + digit.atoi();
     end
     if (name.len() == 9 && name.substr(0, 7) == "weight_n") begin
       digit = name.substr(8, 8);
       if (digit >= "0" && digit <= "6")
-        return 19 + digit.atoi();
+        return 17 + digit.atoi();
     end
     return -1;
   endfunction
@@ -92,17 +92,15 @@ module sar_adc_model_tb;
       3:       cycles             = $rtoi(value);
       4:       dut.cm_high        = value;
       5:       dut.cm_low         = value;
-      6:       dut.trip_high      = value;
-      7:       dut.trip_low       = value;
-      8:       dut.noise_high     = value;
-      9:       dut.noise_low      = value;
-      10:      dut.hold_time      = value;
-      11:      dut.noise_seed     = $rtoi(value);
+      6:       dut.noise_high     = value;
+      7:       dut.noise_low      = value;
+      8:       dut.hold_time      = value;
+      9:       dut.noise_seed     = $rtoi(value);
       default:
-        if (index < 19)
-          dut.weight_p[index - 12] = value;
+        if (index < 17)
+          dut.weight_p[index - 10] = value;
         else
-          dut.weight_n[index - 19] = value;
+          dut.weight_n[index - 17] = value;
     endcase
   endtask
 
@@ -114,6 +112,7 @@ module sar_adc_model_tb;
     string  name;
     real    value;
     real    level;
+    real    common;
 
     handle = $fopen(parameter_file, "r");
     if (handle == 0)
@@ -121,6 +120,7 @@ module sar_adc_model_tb;
     for (index = 0; index < NAMES; index++)
       seen[index] = 0;
     input_count = 0;
+    trip_count  = 0;
     droop_count = 0;
 
     while ($fgets(line, handle)) begin
@@ -135,6 +135,15 @@ module sar_adc_model_tb;
           $fatal(1, "model: more than %0d inputs", MAX_INPUTS);
         inputs[input_count] = value;
         input_count++;
+      end else if (name == "trip") begin
+        count = $sscanf(line, "%s %f %f", name, common, value);
+        if (count != 3 || trip_count >= dut.TRIP_POINTS)
+          $fatal(1, "model: garbled trip line in %s: %s", parameter_file, line);
+        if (trip_count > 0 && !(common > dut.trip_cm[trip_count-1]))
+          $fatal(1, "model: trip common modes do not ascend in %s", parameter_file);
+        dut.trip_cm[trip_count]    = common;
+        dut.trip_level[trip_count] = value;
+        trip_count++;
       end else if (name == "droop") begin
         count = $sscanf(line, "%s %f %f", name, level, value);
         if (count != 3 || droop_count >= dut.DROOP_POINTS)
@@ -159,6 +168,9 @@ module sar_adc_model_tb;
     for (index = 0; index < NAMES; index++)
       if (seen[index] == 0)
         $fatal(1, "model: parameter number %0d missing in %s", index, parameter_file);
+    if (trip_count != dut.TRIP_POINTS)
+      $fatal(1, "model: %0d trip lines in %s, %0d expected", trip_count, parameter_file,
+             dut.TRIP_POINTS);
     if (droop_count != dut.DROOP_POINTS)
       $fatal(1, "model: %0d droop lines in %s, %0d expected", droop_count, parameter_file,
              dut.DROOP_POINTS);

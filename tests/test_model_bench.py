@@ -13,6 +13,13 @@ import model_bench  # noqa: E402
 VREF = 0.7
 LSB = 2 * VREF / 256
 CENTRES = [2, 19, 30, 53, 70, 87, 104, 127, 128, 151, 168, 185, 202, 225, 236, 253]
+TRIP_POINTS = len(model_bench.TRIP_CMS)
+
+# Decision k of a code centre sees its residue at 0.35 V / 2**k common mode.
+# Code 128 + 2**(7 - k) (128 for k = 0) is the lowest code above a threshold
+# of decision k, so decision k is the only one that sees it 0.5 LSB above
+# its trip point.
+FIRST_ABOVE = [128] + [128 + 2 ** (7 - point) for point in range(1, TRIP_POINTS)]
 
 
 # -----------------------------------------------------------------------------
@@ -20,7 +27,8 @@ CENTRES = [2, 19, 30, 53, 70, 87, 104, 127, 128, 151, 168, 185, 202, 225, 236, 2
 # -----------------------------------------------------------------------------
 def block_figures(**changes):
     figures = {f"weight_{side}{bit}_v": VREF * 2 ** bit / 128 for side in "pn" for bit in range(7)}
-    figures.update(offset_mv=0.0, offset_low_mv=0.0, noise_cm_high_mv=0.0, noise_cm_low_mv=0.0)
+    figures.update({f"offset_cm{point}_mv": 0.0 for point in range(TRIP_POINTS)})
+    figures.update(noise_cm_high_mv=0.0, noise_cm_low_mv=0.0)
     figures.update({f"droop_{code}{side}_mv": 0.0
                     for code in model_bench.DROOP_CODES for side in "pn"})
     figures.update(changes)
@@ -46,13 +54,11 @@ def test_figures_missing_or_garbled_fail(text):
 
 
 def test_parameters_in_volts_with_droop_by_level():
-    figures = block_figures(offset_mv=2.0, offset_low_mv=-3.0, noise_cm_high_mv=0.5,
-                            noise_cm_low_mv=0.25, droop_255p_mv=1.0, droop_255n_mv=-2.0,
-                            droop_128p_mv=4.0)
-    parameters, droop = model_bench.model_parameters(figures, VREF)
+    figures = block_figures(noise_cm_high_mv=0.5, noise_cm_low_mv=0.25, droop_255p_mv=1.0,
+                            droop_255n_mv=-2.0, droop_128p_mv=4.0)
+    parameters, tables = model_bench.model_parameters(figures, VREF)
+    droop = tables["droop"]
     values = dict(parameters)
-    assert values["trip_high"] == pytest.approx(2.0e-3)
-    assert values["trip_low"] == pytest.approx(-3.0e-3)
     assert values["noise_high"] == pytest.approx(0.5e-3)
     assert values["noise_low"] == pytest.approx(0.25e-3)
     assert values["weight_p6"] == pytest.approx(0.35)
@@ -63,6 +69,15 @@ def test_parameters_in_volts_with_droop_by_level():
     assert droop[-1] == pytest.approx((0.35 + 127.5 * LSB / 2, 1.0e-3))
     assert droop[0] == pytest.approx((0.35 - 127.5 * LSB / 2, -2.0e-3))
     assert droop[4] == pytest.approx((0.35 + 0.5 * LSB / 2, 4.0e-3))
+
+
+def test_trip_points_by_common_mode_in_volts():
+    offsets = {f"offset_cm{point}_mv": 1.0 + point for point in range(TRIP_POINTS)}
+    _, tables = model_bench.model_parameters(block_figures(**offsets), VREF)
+    common_modes, levels = zip(*tables["trip"])
+    assert common_modes == pytest.approx(
+        (0.0027, 0.00546875, 0.0109375, 0.021875, 0.04375, 0.0875, 0.175, 0.35))
+    assert levels == pytest.approx((8.0e-3, 7.0e-3, 6.0e-3, 5.0e-3, 4.0e-3, 3.0e-3, 2.0e-3, 1.0e-3))
 
 
 def test_parameters_refuse_a_weight_that_is_not_positive():
@@ -117,14 +132,19 @@ def test_codes_missing_file_fails(tmp_path):
 # -----------------------------------------------------------------------------
 # Model in Icarus
 # -----------------------------------------------------------------------------
-def convert(tmp_path, inputs, seed=1, **changes):
-    parameters, droop = model_bench.model_parameters(block_figures(**changes), VREF)
-    stimulus = model_bench.dc_stimulus(VREF, inputs)
-    return model_bench.run_model(str(tmp_path), parameters, droop, stimulus, seed, len(inputs))
+def convert(tmp_path, inputs, seed=1, common_mode=VREF / 2, **changes):
+    parameters, tables = model_bench.model_parameters(block_figures(**changes), VREF)
+    stimulus = [(name, common_mode if name == "common_mode" else value)
+                for name, value in model_bench.dc_stimulus(VREF, inputs)]
+    return model_bench.run_model(str(tmp_path), parameters, tables, stimulus, seed, len(inputs))
 
 
-def centre_inputs():
-    return [(code - 127.5) * LSB for code in CENTRES]
+def centre_inputs(codes=CENTRES):
+    return [(code - 127.5) * LSB for code in codes]
+
+
+def trip_everywhere(lsb):
+    return {f"offset_cm{point}_mv": lsb * LSB * 1e3 for point in range(TRIP_POINTS)}
 
 
 def ideal_code(vin):
@@ -137,16 +157,34 @@ def test_ideal_model_gives_ideal_codes(tmp_path):
 
 
 def test_trip_point_moves_codes_down(tmp_path):
-    lsb_mv = LSB * 1e3
-    codes = convert(tmp_path, centre_inputs(), offset_mv=lsb_mv, offset_low_mv=lsb_mv)
+    codes = convert(tmp_path, centre_inputs(), **trip_everywhere(1.0))
     assert codes == [code - 1 for code in CENTRES]
 
 
-def test_trip_point_follows_common_mode(tmp_path):
-    # The MSB is decided at 0.35 V and the lower bits near 0 V, so a trip
-    # point only near 0 V leaves the MSB and moves the rest.
-    codes = convert(tmp_path, [0.25 * LSB, -0.25 * LSB], offset_low_mv=1.5 * LSB * 1e3)
-    assert codes == [128, 126]
+@pytest.mark.parametrize("point", range(TRIP_POINTS))
+def test_each_trip_point_acts_at_its_own_decision(tmp_path, point):
+    # 0.75 LSB lies between the residues of 0.5 and 1.5 LSB, so half or
+    # twice the point, or a point moved to another decision, changes codes.
+    inputs = centre_inputs(FIRST_ABOVE)
+    codes = convert(tmp_path, inputs, **{f"offset_cm{point}_mv": 0.75 * LSB * 1e3})
+    expected = [code - 1 if code == FIRST_ABOVE[point] else code for code in FIRST_ABOVE]
+    assert codes == expected
+
+
+def test_trip_point_interpolated_between_and_held_beyond(tmp_path):
+    # At 0.4 V the MSB is decided above the highest point, where the trip
+    # point is held (an extrapolated 1.61 LSB would move code 129 as well).
+    # Decision 1 then sits at 0.225 V and decision 2 at 0.1375 V, where a
+    # point of 1 LSB at 0.175 V alone gives 0.714 and 0.571 LSB.
+    codes = convert(tmp_path / "held", centre_inputs([128, 129]), common_mode=0.4,
+                    offset_cm0_mv=1.25 * LSB * 1e3)
+    assert codes == [127, 129]
+    codes = convert(tmp_path / "between", centre_inputs([192, 160, 128]), common_mode=0.4,
+                    offset_cm1_mv=1.0 * LSB * 1e3)
+    assert codes == [191, 159, 128]
+    codes = convert(tmp_path / "half", centre_inputs([192, 160]), common_mode=0.4,
+                    offset_cm1_mv=0.5 * LSB * 1e3)
+    assert codes == [192, 160]
 
 
 def test_droop_of_one_side_moves_codes_up(tmp_path):
@@ -182,13 +220,61 @@ def test_noise_is_seeded(tmp_path):
 def test_missing_parameter_fails(tmp_path, monkeypatch):
     original = model_bench.write_parameters
 
-    def without_trip(path, parameters, droop, stimulus, noise_seed):
-        kept = [(name, value) for name, value in parameters if name != "trip_low"]
-        original(path, kept, droop, stimulus, noise_seed)
+    def without_noise(path, parameters, tables, stimulus, noise_seed):
+        kept = [(name, value) for name, value in parameters if name != "noise_low"]
+        original(path, kept, tables, stimulus, noise_seed)
 
-    monkeypatch.setattr(model_bench, "write_parameters", without_trip)
+    monkeypatch.setattr(model_bench, "write_parameters", without_noise)
     with pytest.raises(model_bench.BenchError):
         convert(tmp_path, centre_inputs())
+
+
+@pytest.mark.parametrize("change", ["drop", "swap"])
+def test_trip_table_short_or_out_of_order_fails(tmp_path, monkeypatch, change):
+    original = model_bench.write_parameters
+
+    def garbled(path, parameters, tables, stimulus, noise_seed):
+        trip = list(tables["trip"])
+        if change == "drop":
+            trip.pop(3)
+        else:
+            trip[3], trip[4] = trip[4], trip[3]
+        original(path, parameters, dict(tables, trip=trip), stimulus, noise_seed)
+
+    monkeypatch.setattr(model_bench, "write_parameters", garbled)
+    with pytest.raises(model_bench.BenchError):
+        convert(tmp_path, centre_inputs())
+
+
+# -----------------------------------------------------------------------------
+# Ramp
+# -----------------------------------------------------------------------------
+def test_ramp_overdrives_both_ends_at_its_hits_a_code():
+    inputs = model_bench.ramp_inputs(VREF)
+    assert len(inputs) == 16 * (256 + 16)
+    assert inputs[0] == pytest.approx(-VREF - 8 * LSB)
+    assert inputs[-1] == pytest.approx(VREF + 8 * LSB)
+
+
+def test_ideal_model_ramp_misses_no_code(tmp_path):
+    inputs = model_bench.ramp_inputs(VREF)
+    assert model_bench.missing_codes(convert(tmp_path, inputs)) == 0
+
+
+def test_missing_codes_counted_from_the_ramp():
+    codes = [code for code in range(256) for _ in range(16) if code not in (40, 41, 200)]
+    assert model_bench.missing_codes(codes) == 3
+    with pytest.raises(model_bench.BenchError):
+        model_bench.missing_codes([code for code in range(255) for _ in range(16)])
+
+
+def test_light_msb_weight_misses_codes(tmp_path):
+    # A P-side MSB plate 2 LSB light leaves the sub-conversion above
+    # mid-scale 2 LSB short, so codes 128 and 129 are never reached.
+    inputs = model_bench.ramp_inputs(VREF)
+    codes = convert(tmp_path, inputs, weight_p6_v=0.35 - 2 * LSB)
+    assert model_bench.missing_codes(codes) == 2
+    assert 128 not in codes and 129 not in codes
 
 
 # -----------------------------------------------------------------------------
@@ -204,7 +290,7 @@ def test_bench_outside_signoff_fails(monkeypatch):
 # Figures file of a run
 # -----------------------------------------------------------------------------
 def test_block_figures_file(tmp_path):
-    figures = block_figures(offset_mv=1.25)
+    figures = block_figures(offset_cm5_mv=1.25)
     path = tmp_path / model_bench.FIGURES_FILE
     lines = [f"{name} = {value!r}" for name, value in figures.items()]
     path.write_text("vref = 0.7\n" + "\n".join(lines) + "\n")

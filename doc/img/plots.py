@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
+import model_bench  # noqa: E402
 import model_records  # noqa: E402
 import sndr  # noqa: E402
 
@@ -86,7 +87,8 @@ def ramp():
     folder = BUILD / "model" / "slow_70" / "ramp"
     codes = codes_of(folder / "model_codes.txt")
     linearity = table(folder / "ramp_table.txt", 3)
-    inputs = np.array(model_records.ramp_inputs(0.7))
+    inputs = np.array(model_bench.ramp_inputs(
+        0.7, hits=model_records.RAMP_HITS, overdrive=model_records.RAMP_OVERDRIVE_LSB))
     if len(inputs) != len(codes):
         raise SystemExit(f"plots: {len(codes)} ramp codes for {len(inputs)} inputs")
 
