@@ -23,12 +23,22 @@ is
     t = v_held + droop(v_held) · min(1, time in hold / 17.78 µs) - sum of the weights of the fallen plates
 
 The comparator evaluates at the rising edge of cmp_clk. dec is 1 when
-tp - tn plus a Gaussian noise sample lies above the trip point. The trip
-point and the rms noise are each taken as linear in the common mode
-(tp + tn) / 2, through their values at 0.35 V and at 2.7 mV, the two common
-modes of comp_offset and comp_noise. dec changes 100 ns after the edge and is
-held through the reset, as the level shifter holds it. The noise is drawn by
-``$dist_normal`` from a fixed seed, 7001 plus the sample number.
+tp - tn plus a Gaussian noise sample lies above the trip point at the common
+mode cm = (tp + tn) / 2,
+
+    dec = (tp - tn + noise > trip(cm))
+
+Set-and-down switching halves the common mode at every decision, from
+0.35 V at the MSB to 2.7 mV at the LSB, and the input pair moves the trip
+point most below 0.1 V. The trip point is therefore taken at each of the
+eight decisions' common modes (0.35, 0.175, 0.0875, 0.04375, 0.021875,
+0.0109375, 0.00546875 and 0.0027 V) from one comp_offset run. Between
+neighbouring points it is interpolated linearly, and beyond the end points
+it is held. The rms noise is taken as linear in the common mode through its
+values at 0.35 V and at 2.7 mV, the two common modes of comp_noise. dec
+changes 100 ns after the edge and is held through the reset, as the level
+shifter holds it. The noise is drawn by ``$dist_normal`` from a fixed seed,
+7001 plus the sample number.
 
 The model leaves out DAC settling, comparator kickback and memory, the
 sampling pedestal and the input bandwidth. Those are covered by the
@@ -46,8 +56,7 @@ Parameter          Bench        Figure                          Use in the model
 =================  ===========  ==============================  ===========================
 weight_p6 .. p0    dac_weights  weight_p6_v .. weight_p0_v      P top-plate fall, V
 weight_n6 .. n0    dac_weights  weight_n6_v .. weight_n0_v      N top-plate fall, V
-trip_high          comp_offset  offset_mv                       trip point at 0.35 V
-trip_low           comp_offset  offset_low_mv                   trip point at 2.7 mV
+trip               comp_offset  offset_cm0_mv .. offset_cm7_mv  trip point at 0.35 V .. 2.7 mV
 noise_high         comp_noise   noise_cm_high_mv                rms noise at 0.35 V
 noise_low          comp_noise   noise_cm_low_mv                 rms noise at 2.7 mV
 droop              hold_droop   droop_255p_mv .. droop_128n_mv  droop against sampled level
@@ -73,24 +82,36 @@ is the extracted layout in every deck that holds it.
 The model is run by two command benches of model/model_bench.py, given in
 the following table with the CPU time of one run.
 
-==========  =====================================================  ==============  ===========
-Bench       Runs                                                   Figures         CPU a run
-==========  =====================================================  ==============  ===========
-model_sine  dac_weights, comp_offset, comp_noise, hold_droop,      enob,           25 to 32 s
-            then the model on a sine and measure/sndr.py           enob_pass,
-                                                                   sndr_db
-model_dc    adc_dc on transistors, the four block decks, then      code_diff_lsb   80 to 86 s
+==========  =====================================================  ================  ===========
+Bench       Runs                                                   Figures           CPU a run
+==========  =====================================================  ================  ===========
+model_sine  dac_weights, comp_offset, comp_noise, hold_droop,      enob,             75 to 77 s
+            then the model on a sine and measure/sndr.py, and on   enob_pass,
+            a ramp and measure/ramp_linearity.py                   sndr_db,
+                                                                   missing_codes,
+                                                                   no_missing_pass
+model_dc    adc_dc on transistors, the four block decks, then      code_diff_lsb     235 s
             the model on the same 16 inputs
-==========  =====================================================  ==============  ===========
+==========  =====================================================  ================  ===========
 
 The sine has 127 cycles in 1024 samples at 50 kS/s, an amplitude of
 -0.5 dBFS (0.6608 V differential against the ±0.7 V full scale) and a common
-mode of 0.35 V. enob_pass is 1 for an ENOB of 7.3 bits or more. code_diff_lsb
-is the worst difference between the model code and the transistor code over
-the 16 code centres of adc_dc. Either bench exits non-zero when a simulation
-fails, a figure is missing or garbled, or the model gives fewer codes than
+mode of 0.35 V. enob_pass is 1 for an ENOB of 7.3 bits or more. The ramp is
+converted from the same block runs. It has 16 conversions a code and runs
+from 8 LSB below to 8 LSB above the full scale (4352 conversions), so codes 0
+and 255 are reached even with a comparator offset that would clip the sine.
+missing_codes counts the codes from 1 to 254 that never appear, and
+no_missing_pass is 1 when there are none. The ramp adds about 2.2 s of CPU
+time to a run. code_diff_lsb is the worst difference between the model code
+and the transistor code over the 16 code centres of adc_dc. Either bench
+exits non-zero when a simulation fails, a figure is missing or garbled, the
+ramp does not reach both end codes, or the model gives fewer codes than
 conversions. Each bench also prints the trip points, noise and droop spread
 that it used.
+
+The row model_no_missing_fast judges no_missing_pass over 40 mismatch draws
+at fast and needs at least 38 of them without a missing code. Its runs cost
+about 51 minutes of CPU time, of which the ramps take 1.5 minutes.
 
 ``make model`` runs model_sine at tt and at slow and 70 C and then
 model/model_records.py, which writes build/model/records.txt. From the block
@@ -106,28 +127,56 @@ nominal.
 ---------
 
 The model's figures from ``signoff sim`` runs of model_sine and model_dc are
-given in the following table. Nominal runs have no mismatch.
+given in the following table. Nominal runs have no mismatch. The rows marked
+two-point were measured before the trip point was taken at every decision's
+common mode, when it was interpolated between 0.35 V and 2.7 mV alone.
 
 ===============================================  ===================  ===================================
 Figure                                           Corner               Result
 ===============================================  ===================  ===================================
 enob (enob_tt, at least 7.7 bits)                tt, nominal          7.889 bits, SNDR 49.25 dB
 enob                                             slow, 70 C, nominal  7.908 bits, SNDR 49.37 dB
-enob_pass (enob_mismatch, share at least 0.525)  slow, 70 C, 40 runs  40 of 40, ENOB 7.842 to 7.898 bits,
-                                                                      median 7.874
-code_diff_lsb (model_agreement, at most 1 LSB)   tt, slow, fast       0 LSB at each
+enob                                             fast, nominal        7.859 bits, SNDR 49.07 dB,
+                                                                      no missing code
+enob_pass (enob_mismatch, share at least 0.525)  slow, 70 C, 40 runs  two-point: 40 of 40, ENOB 7.842 to
+                                                                      7.898 bits, median 7.874
+code_diff_lsb (model_agreement, at most 1 LSB)   tt                   0 LSB
+code_diff_lsb (model_agreement, at most 1 LSB)   slow, fast           two-point: 0 LSB at each
 ===============================================  ===================  ===================================
 
 The ideal 8-bit quantiser gives 49.40 dB and 7.914 bits on the same sine.
+
+The model's figures for model_no_missing_fast were tried on four draws
+only, with ``signoff sim signoff/khusar.toml model_sine --corner fast
+--samples 4 -j 2``, which took 77 s of CPU time a run. Three of the four
+draws miss no code, so the share is 0.75 against the 0.95 that the row
+needs. The draws are given in the following table, with the trip points that
+comp_offset found.
+
+======  ==================  ==================  ==========  =============
+Sample  Trip at 0.35 V      Trip at 2.7 mV      ENOB        Missing codes
+======  ==================  ==================  ==========  =============
+1       -1.397 mV           -0.045 mV           7.853 bits  0
+2       -5.557 mV           -1.143 mV           7.751 bits  0
+3       -0.693 mV           8.299 mV            7.475 bits  6
+4       4.873 mV            10.193 mV           7.720 bits  0
+======  ==================  ==================  ==========  =============
+
+In sample 3 the trip point rises by 9.0 mV (1.64 LSB) from the MSB to the
+LSB decision, 6.4 mV of it between 0.0875 V and 2.7 mV, and codes 31, 63,
+95, 127, 191 and 223 are never given. Each of them is the last code below a
+threshold of one of the first three decisions, whose trip points lie several
+millivolts below those of the later decisions. These figures belong to the
+present comparator, whose shift also fails offset_shift_fast in such draws.
 
 The records of ``make model`` of 2026-12-25 are given in the following table.
 
 ======================================  ==============  ========================================
 Record                                  Corner          Result
 ======================================  ==============  ========================================
-long spectrum, 16384 samples            tt              7.893 bits, SNDR 49.28 dB
-long spectrum, 16384 samples            slow, 70 C      7.896 bits, SNDR 49.29 dB
-ENOB over 40 draws at 2.8 %/sqrt(µm²)   slow, 70 C      7.820 to 7.921 bits, median 7.892,
+long spectrum, 16384 samples            tt              7.892 bits, SNDR 49.27 dB
+long spectrum, 16384 samples            slow, 70 C      7.895 bits, SNDR 49.29 dB
+ENOB over 40 draws at 2.8 %/sqrt(µm²)   slow, 70 C      7.818 to 7.920 bits, median 7.893,
                                                         40 of 40 at 7.3 bits or more
 ramp DNL                                tt              -0.125 to 0.187 LSB, no missing code
 ramp INL                                tt              -0.164 to 0.191 LSB
