@@ -89,11 +89,15 @@ let vrefv  = @vref[dc]
 let lsb    = 2*vrefv/256
 compose centres values 2 19 30 53 70 87 104 127 128 151 168 185 202 225 236 253
 let inputs = (centres - 127.5)*lsb
-if mode < 90
-  let inputs = vector(1)
-  let inputs[0] = mode
-end
 let conversions = length(inputs)
+
+* One input is kept as a two-element vector, because ngspice takes a vector
+* of one element for a scalar and refuses to index it. compose is not used
+* for it either, as it reads a negative second value as a difference.
+if mode < 90
+  let inputs = mode*unitvec(2)
+  let conversions = 1
+end
 let tstop = (2.5 + 9*conversions + 1.25)*tclk
 tran 20n $&tstop
 
