@@ -114,6 +114,9 @@ while k < conversions
   echo "input $&level" >> adc_inputs.txt
   let k = k + 1
 end
+* Times are written to 17 significant digits, which tell every pair of
+* doubles apart. At the default 9, two steps of a long run can print alike.
+set numdgt=16
 set wr_singlescale
 set wr_vecnames
 wrdata adc_logic.txt v(clk) v(start) v(eoc) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
