@@ -182,6 +182,24 @@ def test_garbled_logic(tmp_path):
     assert "code_error_lsb" not in result.stdout
 
 
+@pytest.mark.parametrize("name", ["adc_logic_time_repeated.txt", "adc_logic_time_decreasing.txt"])
+def test_time_not_increasing(tmp_path, name):
+    write_run(tmp_path, [centre(5)], [5])
+    (tmp_path / adc_codes.LOGIC_FILE).write_text((CASES / name).read_text())
+    result = run(tmp_path)
+    assert result.returncode == 1
+    assert "time does not increase" in result.stderr
+    assert "code_error_lsb" not in result.stdout
+
+
+def test_time_apart_at_17_digits():
+    # the two middle times print alike to 10 significant digits
+    time, _ = adc_codes.read_logic(CASES / "adc_logic_time_close.txt")
+    assert len(time) == 4
+    assert f"{time[1]:.9e}" == f"{time[2]:.9e}"
+    assert time[2] > time[1]
+
+
 def test_missing_column(tmp_path):
     write_run(tmp_path, [centre(5)], [5])
     path = tmp_path / adc_codes.LOGIC_FILE
