@@ -7,6 +7,8 @@ Khusar DAC bit weights, both sides
 * MIM unit; sign-off simulates the extracted netlist once the array is drawn.
 * Until then the weights are the schematic's and the rows stay open.
 
+.include $ROOT/spice/sar_core.spice
+
 * -----------------------------------------------------------------------------
 * Supplies and references
 * -----------------------------------------------------------------------------
@@ -94,6 +96,12 @@ xdn2     an2  bn2 vrefp vrefn 0                 dac_driver
 xdn1     an1  bn1 vrefp vrefn 0                 dac_driver
 xdn0     an0  bn0 vrefp vrefn 0                 dac_driver
 xarrn    tn xn bn6 bn5 bn4 bn3 bn2 bn1 bn0 0    dac_array
+
+* -----------------------------------------------------------------------------
+* Routes of the converter core
+* -----------------------------------------------------------------------------
+xroutes  tp tn xp xn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0
++ core_routes
 
 * -----------------------------------------------------------------------------
 * Comparator load, held in reset

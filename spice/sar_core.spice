@@ -36,6 +36,10 @@ xdrivern0 dn0 bn0 vrefp vrefn vss dac_driver
 xcomparator tp tn cmp_clk outp outn vdd vss comparator
 xshifter outp outn dec vshift vss level_shifter
 
+* routes between the arrays, switches, drivers and comparator
+xroutes tp tn xp xn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vss
++ core_routes
+
 * wire load estimates between blocks
 cwire_outp outp vss 2f
 cwire_outn outn vss 2f
@@ -43,3 +47,38 @@ cwire_dec  dec  vss 3f
 cwire_refp vrefp vss 20f
 cwire_refn vrefn vss 20f
 .ends sar_core
+
+* -----------------------------------------------------------------------------
+* Array routes
+* -----------------------------------------------------------------------------
+* Wire load estimates until a drawn top level replaces them, from the kit's
+* extraction rules for minimum-width wire over field. The two arrays are
+* taken to face each other across the channel that holds the switches and
+* the comparator. Every fF on t adds about 0.05 LSB of gain error at the
+* ends of the range, and the top-up in dac_array is sized against these.
+.subckt core_routes tp tn xp xn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vss
+
+* top plates, 20 um of met3 from the t exit to the switch and comparator
+croute_tp  tp  vss 1.7f
+croute_tn  tn  vss 1.7f
+
+* LSB nodes, 45 um of met5 from the x exit to the reset switch
+croute_xp  xp  vss 4f
+croute_xn  xn  vss 4f
+
+* bottom plates, 20 um of met3 from the drivers at the array edge
+croute_bp6 bp6 vss 1.7f
+croute_bp5 bp5 vss 1.7f
+croute_bp4 bp4 vss 1.7f
+croute_bp3 bp3 vss 1.7f
+croute_bp2 bp2 vss 1.7f
+croute_bp1 bp1 vss 1.7f
+croute_bp0 bp0 vss 1.7f
+croute_bn6 bn6 vss 1.7f
+croute_bn5 bn5 vss 1.7f
+croute_bn4 bn4 vss 1.7f
+croute_bn3 bn3 vss 1.7f
+croute_bn2 bn2 vss 1.7f
+croute_bn1 bn1 vss 1.7f
+croute_bn0 bn0 vss 1.7f
+.ends core_routes
