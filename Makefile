@@ -28,6 +28,7 @@ CONFIG    := signoff/khusar.toml
 VIN       ?=
 BENCH     ?=
 CROSSING  ?=
+JOBS      ?=
 SAMPLES   ?= 40
 PYTHON    ?= python3
 PYTHON_EXE ?= python3
@@ -73,10 +74,11 @@ mc: layout-gds
 # -----------------------------------------------------------------------------
 # Corner crossings
 # -----------------------------------------------------------------------------
-# BENCH and CROSSING narrow the table to one bench or one crossing.
+# BENCH and CROSSING narrow the table to one bench or one crossing, and JOBS
+# sets the runs at once.
 crossings: cosim layout-gds
 	$(PYTHON) crossings/run_crossings.py $(addprefix --bench ,$(BENCH)) \
-	    $(addprefix --crossing ,$(CROSSING))
+	    $(addprefix --crossing ,$(CROSSING)) $(addprefix --jobs ,$(JOBS))
 
 # -----------------------------------------------------------------------------
 # Measurement code tests

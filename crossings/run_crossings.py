@@ -26,6 +26,7 @@ BENCHES = {
 }
 CROSSINGS = {
     "slow": "ss, 0.75 V, 0 C, res and cap high",
+    "slow_vdig_high": "ss, 0.75 V, 0 C, res and cap high, vdig 1.95 V",
     "fast_low_supply": "ff, 0.75 V, 70 C, res and cap low",
     "ss_passives_low": "ss, 0.75 V, 0 C, res and cap low",
     "ff_passives_high": "ff, 0.9 V, 70 C, res and cap high",

@@ -26,6 +26,11 @@ crossings/crossings.toml with nominal devices. The slow corner is the locked
 one (ss, 0.75 V, 0 C, res and cap high). The verdicts are signoff's own row
 lines; the figures are read from its figure line.
 
+The slow_vdig_high column, the slow corner with the logic supply at its
+highest, was added later by ``make crossings CROSSING=slow_vdig_high JOBS=1``
+(2026-12-25, 4 min 5 s of wall time and 4 min 41 s of CPU). Its adc_mid runs
+hold the route estimates of the analog core, which the other columns predate.
+
 comp_noise is not among the benches: its row runs it at 70 C whatever the
 crossing, so the comparator is crossed with comp_offset (decision time) and
 comp_memory instead. adc_mid runs twice at each crossing, once as the
@@ -33,10 +38,11 @@ crossing gives and once with vdd at 0.75 V for the row mid_codes_low_supply.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 16 12 12 12 12 12 12 12
 
    * - Figure (row, limit)
      - slow
+     - slow_vdig_high
      - fast_low_supply
      - ss_passives_low
      - ff_passives_high
@@ -44,6 +50,7 @@ crossing gives and once with vdd at 0.75 V for the row mid_codes_low_supply.
      - vdd_high_vdig_low
    * - Conditions
      - ss, 0.75 V, 0 C, R and C high, vdig 1.6 V
+     - ss, 0.75 V, 0 C, R and C high, vdig 1.95 V
      - ff, 0.75 V, 70 C, R and C low, vdig 1.95 V
      - ss, 0.75 V, 0 C, R and C low, vdig 1.6 V
      - ff, 0.9 V, 70 C, R and C high, vdig 1.95 V
@@ -51,12 +58,14 @@ crossing gives and once with vdd at 0.75 V for the row mid_codes_low_supply.
      - tt, vdd 0.9 V, vdig 1.6 V, 27 C
    * - comp_offset decision_ns (decision_time, at most 740 ns)
      - 651.5
+     - 651.4
      - 37.0
      - 651.5
      - 21.3
      - 103.2
      - 41.3
    * - comp_memory memory_lsb (decision_memory, at most 0.1 LSB)
+     - 0.0013
      - 0.0013
      - 0.0004
      - 0.0013
@@ -65,12 +74,14 @@ crossing gives and once with vdd at 0.75 V for the row mid_codes_low_supply.
      - 0.0004
    * - dac_step settle, ns (dac_settle, at most 1100 ns)
      - 228.1
+     - 227.9
      - 61.3
      - 180.4
      - 77.4
      - 101.2
      - 101.4
    * - hold_droop droop_lsb (hold_droop, at most 0.1 LSB)
+     - 0.0009
      - 0.0009
      - 0.0021
      - 0.0004
@@ -79,12 +90,14 @@ crossing gives and once with vdd at 0.75 V for the row mid_codes_low_supply.
      - 0.0005
    * - hold_droop t_min_mv, x_min_mv (no limit)
      - -350, -37
+     - -364, -40
      - -217, -36
      - -319, -33
      - -242, -41
      - -281, -38
      - -261, -35
    * - adc_mid mid_error_lsb (mid_codes and mid_codes_low_supply, at most 0)
+     - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
