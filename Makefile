@@ -36,11 +36,15 @@ PYTHON_EXE ?= python3
 ANALOG_BENCHES := adc_dc adc_mid dac_step dac_weights comp_offset comp_memory comp_noise hold_droop
 WEIGHTS_TT     := $(BUILD)/signoff/khusar.sim.dac_weights/spec/dac_weights/tt/dac_weights.txt
 
+SWEEP_CONFIG   := records/sweep.toml
+SWEEP_DIR      := $(BUILD)/sweep
+SWEEP_SAMPLES  ?= 3
+
 MODEL_DIR      := $(BUILD)/model
 MODEL_TT       := $(MODEL_DIR)/signoff_tt
 MODEL_SLOW     := $(MODEL_DIR)/signoff_slow_70
 
-.PHONY: all tt corners mc crossings test cosim logic logic-bench logic-reset logic-flow layout layout-gds model plots signoff
+.PHONY: all tt corners mc sweep crossings test cosim logic logic-bench logic-reset logic-flow layout layout-gds model plots signoff
 
 all: test tt
 
@@ -70,6 +74,21 @@ mc: layout-gds
 	$(SIGNOFF) sim $(CONFIG) comp_offset --corner slow --samples $(SAMPLES)
 	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples 0
 	$(PYTHON) measure/dnl_whatif.py $(WEIGHTS_TT)
+	$(MAKE) sweep
+
+# Mid-scale sweep at fast, under mismatch through the stretch row of its own
+# configuration, then nominal at 0.75 V. Each run's codes and widths are
+# gathered in build/sweep/records.txt.
+sweep: cosim layout-gds
+	$(SIGNOFF) sim $(SWEEP_CONFIG) adc_sweep --corner fast --samples $(SWEEP_SAMPLES) \
+	    --out $(SWEEP_DIR)/fast_mismatch
+	$(SIGNOFF) sim $(CONFIG) adc_sweep --corner fast --samples 0 --at vdd=0.75 \
+	    --out $(SWEEP_DIR)/fast_vdd_0.75
+	@for log in $(SWEEP_DIR)/fast_mismatch/spec/adc_sweep/*/post.log \
+	    $(SWEEP_DIR)/fast_vdd_0.75/spec/adc_sweep/*/post.log; do \
+	  echo "=== $$(basename $$(dirname $$log))"; cat $$log; \
+	done > $(SWEEP_DIR)/records.txt
+	@echo "records written to $(SWEEP_DIR)/records.txt"
 
 # -----------------------------------------------------------------------------
 # Corner crossings
