@@ -85,6 +85,7 @@ make tt test
 | `make tt` | whole converter on transistors at typical, 16 DC inputs, codes against ideal |
 | `make corners` | every analog testbench at typical, slow and fast |
 | `make mc` | the fixed-seed mismatch runs (DNL at typical, comparator offset at slow), then a what-if of the worst DNL over 40 draws at the planned MIM mismatch of 2.8 % over the square root of the area |
+| `make sweep` | 37 inputs in quarter-LSB steps from -4.5 to +4.5 LSB around mid-scale on transistors, at fast under 3 fixed-seed mismatch draws and at fast with vdd 0.75 V, with each input's code, each code's width and the missing codes in build/sweep/records.txt |
 | `make layout` | draws the DAC array (build/layout/dac_array.gds), signs it off with `signoff run signoff/dac_array.toml` (DRC, LVS, extraction, dac_ratios and its planted fault), reruns dac_weights at tt and dac_step at slow on it, and prints its area |
 | `make crossings` | each block's shortest testbench at the corner crossings of `crossings/crossings.toml`, tabled from signoff's own lines (`BENCH=` and `CROSSING=` narrow it) |
 | `make model` | real-number model at typical and at slow 70 C, then a long spectrum, a ramp's DNL and INL and an ENOB what-if at the planned MIM mismatch, written to build/model/records.txt |
