@@ -69,23 +69,20 @@ corners: cosim layout-gds
 
 # The what-if draws the planned MIM mismatch on the nominal weights, so it
 # reruns dac_weights without mismatch after the mismatch runs.
-mc: layout-gds
+mc: cosim layout-gds
 	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples $(SAMPLES)
-	$(SIGNOFF) sim $(CONFIG) comp_offset --corner slow --samples $(SAMPLES)
+	$(SIGNOFF) sim $(CONFIG) comp_offset --corner tt,slow,fast --samples $(SAMPLES)
 	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples 0
 	$(PYTHON) measure/dnl_whatif.py $(WEIGHTS_TT)
 	$(MAKE) sweep
 
-# Mid-scale sweep at fast, under mismatch through the stretch row of its own
-# configuration, then nominal at 0.75 V. Each run's codes and widths are
-# gathered in build/sweep/records.txt.
+# Mid-scale sweep at fast and at fast with 0.75 V, nominal and under
+# mismatch through the stretch rows of its own configuration. Each run's
+# codes and widths are gathered in build/sweep/records.txt.
 sweep: cosim layout-gds
 	$(SIGNOFF) sim $(SWEEP_CONFIG) adc_sweep --corner fast --samples $(SWEEP_SAMPLES) \
 	    --out $(SWEEP_DIR)/fast_mismatch
-	$(SIGNOFF) sim $(CONFIG) adc_sweep --corner fast --samples 0 --at vdd=0.75 \
-	    --out $(SWEEP_DIR)/fast_vdd_0.75
-	@for log in $(SWEEP_DIR)/fast_mismatch/spec/adc_sweep/*/post.log \
-	    $(SWEEP_DIR)/fast_vdd_0.75/spec/adc_sweep/*/post.log; do \
+	@for log in $(SWEEP_DIR)/fast_mismatch/spec/adc_sweep/*/post.log; do \
 	  echo "=== $$(basename $$(dirname $$log))"; cat $$log; \
 	done > $(SWEEP_DIR)/records.txt
 	@echo "records written to $(SWEEP_DIR)/records.txt"

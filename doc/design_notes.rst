@@ -190,6 +190,59 @@ Comparator memory at slow
    vdd and cost 50 ns at slow. The missing short is kept as a planted fault
    that decision_memory catches.
 
+Offset shift at fast under mismatch
+   Searched at the common modes of all eight decisions, the trip point of
+   the comparator above moved by more than 0.5 LSB from its value at 0.35 V
+   in 20 of 40 runs at fast and in 27 of 40 at fast with 0.75 V (comp_offset,
+   schematic, shift sigma 4.9 and 5.9 mV). With nominal devices it moved by
+   0.01 mV. Cause: near 0 V common mode the tail node sits only about 0.45 V
+   up, the drivers (lvt, 3.5 by 0.5 µm) began to conduct at da of about
+   0.42 V, and by then the pair was in triode. The gain ahead of the drivers
+   fell from about 5 at 0.35 V to about 1.4, so their threshold mismatch
+   reached the input almost undivided. With drivers of 100 times the area
+   the shift sigma was 0.3 mV, which showed the drivers to be the whole
+   cause. Three attempts were made, each on 16 draws of a two-common-mode
+   copy of comp_offset at fast and at fast with 0.75 V (schematic):
+
+   1. Drivers of higher W/L at about the same area, so that they conduct at
+      a lower da while the pair is still saturated: at 10.5 by 0.15 µm the
+      shift sigma fell to 1.3 and 1.9 mV (15 and 13 of 16), but the
+      decision at slow took 893 ns against 740 ns, and at 14 by 0.25 µm the
+      slow decision was not reached within the evaluation.
+   2. The same drivers with time won back at slow: a 0.84 by 1 µm tail
+      (50 ns), lvt cross-coupled NMOS at 0.25 µm and latch PMOS at 0.35 µm
+      (30 ns), minimum output pull-ups (23 ns) and folded drains (33 ns).
+      The decision at slow took 657 ns, and over 40 runs of comp_offset 39
+      of 40 passed at fast but only 34 of 40 at fast with 0.75 V.
+   3. Cross-coupled lvt NMOS on da and db, to add gain ahead of the
+      drivers, and neutralising capacitors from each drain to the other
+      side's latch source. The cross-coupled pair raised the gain at 0 V
+      from 2.1 to 3.0 but added its own mismatch (16 draws at fast with
+      0.75 V: 13 of 16) and 50 to 170 ns at slow. The capacitors (2 and
+      4 fF) changed the shift by under 7 % and cost 130 to 240 ns at slow.
+
+   Fix: a footer at clk under the drivers, open in reset. With it the
+   decision at slow took 60 ns less and the gain ahead of the drivers at
+   0.35 V rose. The pair went from 4 to 5 µm wide for 36 ns more, and the
+   drivers grew into that time (14 by 0.15 µm, W/L 93). Over 40 runs of
+   comp_offset (schematic) the shift is within 0.5 LSB in 39 of 40 at fast
+   (sigma 1.07 mV) and in 35 of 40 at fast with 0.75 V (sigma 1.53 mV, worst
+   4.32 mV), with the decision at slow in 701 ns. The row at fast with
+   0.75 V stays open at 35 of 40 against 38. The wider pair adds about
+   2 fF to each top plate, and the gain error at fast is -0.27 LSB against
+   the 0.30 LSB line of the error budget (dac_weights). Drivers of 17.5 µm
+   would take the shift further down, but the decision at slow past 740 ns.
+
+Output pull-ups leaking at fast
+   After the offset mend the converter drew 428 nW at fast, against 175 nW
+   before (adc_dc), and the comparator alone drew 282 nA from vdd in reset
+   against 4.3 nA. Cause: the lvt output pull-ups, shortened to 0.42 by
+   0.35 µm for speed, sit off with vdd across them while the outputs are low
+   in reset, and each leaked about 140 nA at fast and 70 C. The footer under
+   the drivers did not change the current, which cleared the drivers. Fix:
+   pull-ups of 0.42 by 0.7 µm, which leak 6.7 nA in all, for about 20 ns of
+   the decision at slow.
+
 4 Real-number model
 -------------------
 
