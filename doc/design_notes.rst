@@ -231,7 +231,8 @@ Offset shift at fast under mismatch
    0.75 V stays open at 35 of 40 against 38. The wider pair adds about
    2 fF to each top plate, and the gain error at fast is -0.27 LSB against
    the 0.30 LSB line of the error budget (dac_weights). Drivers of 17.5 µm
-   would take the shift further down, but the decision at slow past 740 ns.
+   beside the 4 µm pair cut the drivers' share of the shift by a further
+   sixth but took the decision at slow to 841 ns.
 
 Output pull-ups leaking at fast
    After the offset mend the converter drew 428 nW at fast, against 175 nW
