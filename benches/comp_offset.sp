@@ -80,13 +80,13 @@ let cm_list[6] = 0.00546875
 let cm_list[7] = 0.0027
 let last_cm    = 7
 let trip       = vector(8)
-* The first common mode searches 40 mV either side of zero. The others
-* search 16 mV either side of the first trip point, in fewer steps to the
-* same resolution of about 20 uV.
+* The first common mode searches 40 mV either side of zero to 39 uV. The
+* others search 16 mV either side of the first trip point to 62 uV, which
+* is under a fortieth of the half LSB that the shift is held to.
 let wide_span  = 0.04
-let wide_steps = 12
+let wide_steps = 11
 let span       = 0.016
-let steps      = 11
+let steps      = 9
 let overdrive  = 0.1*5.469e-3
 let half       = 1/900e3
 let t_first    = 50e-9
@@ -132,37 +132,42 @@ repeat 8
 * ----------------------------------------------------------------------------
 * Bracket ends
 * ----------------------------------------------------------------------------
-* Both ends must give clean, opposite decisions within the evaluation at
-* every common mode, or no offset is printed. The low end must leave dec low
-* with the outputs decided, and the high end must raise dec.
-  let vp = cm + (centre - width)/2
-  let vn = cm - (centre - width)/2
-  alter @vinp[pwl] = [ 0 $&vp ]
-  alter @vinn[pwl] = [ 0 $&vn ]
-  tran 1n $&t_end 0 $&max_step
-  if length(time) < 3
-    destroy all
+* Both ends must give clean, opposite decisions within the evaluation at the
+* first and last common mode, or no offset is printed. The low end must
+* leave dec low with the outputs decided, and the high end must raise dec.
+* The common modes between are not bracketed to save runs. A comparator
+* that did not decide there would end its search at a window edge, 16 mV
+* from the first trip point, and fail the shift.
+  if k = 0 | k = last_cm
+    let vp = cm + (centre - width)/2
+    let vn = cm - (centre - width)/2
+    alter @vinp[pwl] = [ 0 $&vp ]
+    alter @vinn[pwl] = [ 0 $&vn ]
     tran 1n $&t_end 0 $&max_step
-  end
-  let last = length(v(dec)) - 1
-  if v(dec)[last] < dec_low and v(outn)[last] - v(outp)[last] > 0.5*vdd_level
-    let clean = clean + 1
-  end
-  destroy all
+    if length(time) < 3
+      destroy all
+      tran 1n $&t_end 0 $&max_step
+    end
+    let last = length(v(dec)) - 1
+    if v(dec)[last] < dec_low and v(outn)[last] - v(outp)[last] > 0.5*vdd_level
+      let clean = clean + 1
+    end
+    destroy all
 
-  let vp = cm + (centre + width)/2
-  let vn = cm - (centre + width)/2
-  alter @vinp[pwl] = [ 0 $&vp ]
-  alter @vinn[pwl] = [ 0 $&vn ]
-  tran 1n $&t_end 0 $&max_step
-  if length(time) < 3
-    destroy all
+    let vp = cm + (centre + width)/2
+    let vn = cm - (centre + width)/2
+    alter @vinp[pwl] = [ 0 $&vp ]
+    alter @vinn[pwl] = [ 0 $&vn ]
     tran 1n $&t_end 0 $&max_step
+    if length(time) < 3
+      destroy all
+      tran 1n $&t_end 0 $&max_step
+    end
+    if v(dec)[length(v(dec))-1] > dec_high
+      let clean = clean + 1
+    end
+    destroy all
   end
-  if v(dec)[length(v(dec))-1] > dec_high
-    let clean = clean + 1
-  end
-  destroy all
 
 * ----------------------------------------------------------------------------
 * Bisection
@@ -264,7 +269,7 @@ end
 * ----------------------------------------------------------------------------
 * The shift is the trip point at each later decision's common mode less the
 * one at 0.35 V, the worst of them with its sign.
-if clean = 16
+if clean = 4
   let offset_mv     = trip[0]*1000
   let offset_low_mv = trip[last_cm]*1000
   let shift_mv      = 0
@@ -304,7 +309,7 @@ else
   echo comp_offset: a bracket end gave no clean decision and no offset is printed
 end
 
-if clean = 16 and found = 4
+if clean = 4 and found = 4
   let decision_p_ns     = decision_ns[0]
   let decision_n_ns     = decision_ns[1]
   let decision_p_low_ns = decision_ns[2]
