@@ -27,8 +27,10 @@ xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1    ad=0.244 as=0.
 * pair: L of 1 um for current-factor matching, area for offset. The gate
 * loads each top plate with about 8 fF in reset and about 33 fF of oxide
 * while the channel is inverted.
-xinp  da   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=0.58  as=1.16  pd=4.58 ps=8.58
-xinn  db   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=0.58  as=1.16  pd=4.58 ps=8.58
+xinp1 da   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.33  pd=4.58 ps=2.33
+xinp2 da   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.33  pd=4.58 ps=2.33
+xinn1 db   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.33  pd=4.58 ps=2.33
+xinn2 db   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.33  pd=4.58 ps=2.33
 
 * Reset devices are lvt. A regular device of this size has only 0.75 V of
 * gate drive at slow, and with mismatch it took up to 370 ns to clear da. The
@@ -47,9 +49,15 @@ xrstb db   clkb vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0
 * conduct at a lower da. At 3.5 by 0.5 um the shift sigma at fast was
 * 4.9 mV. The gate is most of the integrating capacitance and sets the
 * decision time at 0.35 V and slow, so the area stays near what it was.
-* Drains are folded to halve their junction on sa and sb.
-xdrva sa   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 ad=1.52  as=3.045 pd=11.1 ps=21.58
-xdrvb sb   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 ad=1.52  as=3.045 pd=11.1 ps=21.58
+* Each is drawn as four fingers interleaved with its partner's.
+xdrva1 sa   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
+xdrva2 sa   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
+xdrva3 sa   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
+xdrva4 sa   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
+xdrvb1 sb   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
+xdrvb2 sb   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
+xdrvb3 sb   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
+xdrvb4 sb   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
 
 * Cross-coupled NMOS are lvt and short for regeneration at slow and 0.75 V.
 * Behind the drivers' gain their mismatch matters little: a 10 mV offset of
@@ -86,17 +94,4 @@ xopn  outp xb   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0
 xonp  outn xa   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xonn  outn xa   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ----------------------------------------------------------------------------
-* Wire load estimates
-* ----------------------------------------------------------------------------
-cwckb clkb vss 1f
-cwtl  tail vss 1f
-cwda  da   vss 0.5f
-cwdb  db   vss 0.5f
-cwsa  sa   vss 0.2f
-cwsb  sb   vss 0.2f
-cwxa  xa   vss 0.5f
-cwxb  xb   vss 0.5f
-cwop  outp vss 1f
-cwon  outn vss 1f
 .ends

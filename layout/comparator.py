@@ -1,0 +1,592 @@
+#!/usr/bin/env python3
+# =============================================================================
+# comparator.py  --  mirrored dynamic amplifier and latch
+# =============================================================================
+import os
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "layout", "comparator.gds")
+
+# -----------------------------------------------------------------------------
+# Layers
+# -----------------------------------------------------------------------------
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+LABEL = {LI1: (67, 5), MET1: (68, 5)}
+
+# -----------------------------------------------------------------------------
+# Matched groups
+# -----------------------------------------------------------------------------
+# Total W is fingers times finger width, and it must stay that of the
+# schematic, where each finger is its own instance.
+PAIR_W, PAIR_L, PAIR_FINGERS = 2.0, 1.0, 2
+DRIVER_W, DRIVER_L, DRIVER_FINGERS = 2.625, 0.15, 4
+LATCH_N_W, LATCH_N_L = 1.5, 0.25
+LATCH_P_W, LATCH_P_L = 1.0, 0.35
+TAIL_W, TAIL_L = 0.84, 1.0
+
+# -----------------------------------------------------------------------------
+# Rules
+# -----------------------------------------------------------------------------
+CUT = 0.17           # licon and mcon side
+VIA_CUT = 0.15
+END = 0.29           # diffusion past a gate, contact 0.06 from the gate
+SHARED = 0.33        # shared source between two gates
+GAP = 0.27           # diffusion to diffusion and to tap
+ENDCAP = 0.13
+IMPLANT = 0.125
+WELL = 0.18
+LVT_OVER = 0.18
+TAP_HEIGHT = 0.41
+LINE = 0.23          # met1 and met2 line width
+PAD = 0.29           # met1 over an mcon
+VIA_PAD = 0.32       # met1 and met2 over a via
+
+# -----------------------------------------------------------------------------
+# Rows, in um from the bottom of the p-tap
+# -----------------------------------------------------------------------------
+GRID = 0.005
+DRIVER_Y = 1.30
+LATCH_N_Y = 5.95
+LATCH_P_Y = LATCH_N_Y + 3.00
+NTAP_Y = LATCH_P_Y + 1.30
+TAIL_Y = NTAP_Y + 0.68
+PAIR_Y = TAIL_Y + 2.92
+TOP_TAP_Y = PAIR_Y + 3.20
+
+BAR_A_Y = 0.795                            # da comb under the drivers
+BAR_B_Y = DRIVER_Y + DRIVER_W + 0.505      # db comb over them
+TOP_PTAP_Y = BAR_B_Y + BAR_A_Y - TAP_HEIGHT   # p-tap over the drivers, mirror of the lower one
+SA_TRACK = DRIVER_Y + 1.81
+SB_TRACK = DRIVER_Y + 0.815
+CLKB_LEVEL = LATCH_N_Y - 0.35
+SA_LEVEL = LATCH_N_Y + 0.75
+OUTER_LEVEL = LATCH_N_Y + 1.775   # node lines, each from its output to the centre
+CROSS_LEVEL = OUTER_LEVEL + 0.45  # where the node lines cross
+INNER_LEVEL = OUTER_LEVEL + 0.90  # from the centre to the far half's gate
+CLK_LEVEL = LATCH_P_Y + 0.74
+TAIL_LEVEL = TAIL_Y + 1.67
+DB_TRACK = TAIL_LEVEL + 0.45
+DA_TRACK = TAIL_LEVEL + 0.90
+INP_TRACK = PAIR_Y + PAIR_W + 0.32
+INN_TRACK = INP_TRACK + 0.45
+EDGE_TOP = TOP_TAP_Y + 0.60
+
+DA_X = 1.48          # da and db verticals on met2, at -DA_X and +DA_X
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("comparator")
+layers = {}
+merged_boxes = {LVTN: [], NSDM: [], PSDM: []}
+
+
+def layer_index(layer):
+    if layer not in layers:
+        layers[layer] = layout.layer(*layer)
+    return layers[layer]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(layer, left, bottom, right, top_edge):
+    left, bottom, right, top_edge = snap(left), snap(bottom), snap(right), snap(top_edge)
+    shape = db.DBox(min(left, right), min(bottom, top_edge), max(left, right), max(bottom, top_edge))
+    if layer in merged_boxes:
+        merged_boxes[layer].append(shape)
+        return
+    top.shapes(layer_index(layer)).insert(shape)
+
+
+def square(layer, x, y, size):
+    x, y = snap(x), snap(y)
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, text, x, y):
+    top.shapes(layer_index(LABEL[layer])).insert(db.DText(text, x, y))
+
+
+def line(layer, x0, y0, x1, y1):
+    """met1 or met2 line of LINE width between two points on one axis"""
+    half = LINE / 2
+    box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def column(x, bottom, top_edge):
+    """licon column in a diffusion from bottom to top, with li1 over it"""
+    count = max(1, int((top_edge - bottom - 0.42) / 0.5 + 1e-6) + 1)
+    if count == 1:
+        centres = [(bottom + top_edge) / 2]
+    else:
+        pitch = (top_edge - bottom - 0.42) / (count - 1)
+        centres = [snap(bottom + 0.21 + k * pitch) for k in range(count)]
+    for y in centres:
+        square(LICON, x, y, CUT)
+    box(LI1, x - CUT / 2, centres[0] - CUT / 2 - 0.08, x + CUT / 2, centres[-1] + CUT / 2 + 0.08)
+
+
+def poly_contact(x, y):
+    box(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+    square(LICON, x, y, CUT)
+    square(NPC, x, y, CUT + 0.2)
+    box(LI1, x - CUT / 2, y - CUT / 2 - 0.08, x + CUT / 2, y + CUT / 2 + 0.08)
+
+
+def metal_contact(x, y):
+    square(MCON, x, y, CUT)
+    square(MET1, x, y, PAD)
+
+
+def via(x, y):
+    square(VIA, x, y, VIA_CUT)
+    square(MET1, x, y, VIA_PAD)
+    square(MET2, x, y, VIA_PAD)
+
+
+def device(gate_x, length, bottom, width, implant_layer, poly_bottom=None, poly_top=None, lvt=False):
+    """single gate with its own diffusion; returns the left and right contact x"""
+    half = length / 2
+    box(DIFF, gate_x - half - END, bottom, gate_x + half + END, bottom + width)
+    implant(implant_layer, gate_x - half - END, bottom, gate_x + half + END, bottom + width)
+    box(POLY, gate_x - half, bottom - ENDCAP if poly_bottom is None else poly_bottom,
+        gate_x + half, bottom + width + ENDCAP if poly_top is None else poly_top)
+    if lvt:
+        box(LVTN, gate_x - half - END - LVT_OVER, bottom - LVT_OVER,
+            gate_x + half + END + LVT_OVER, bottom + width + LVT_OVER)
+    left, right = gate_x - half - END / 2, gate_x + half + END / 2
+    column(left, bottom, bottom + width)
+    column(right, bottom, bottom + width)
+    return left, right
+
+
+def implant(layer, left, bottom, right, top_edge):
+    box(layer, left - IMPLANT, bottom - IMPLANT, right + IMPLANT, top_edge + IMPLANT)
+
+
+def tap_strip(y, left, right, implant_layer):
+    box(TAP, left, y, right, y + TAP_HEIGHT)
+    box(LI1, left, y, right, y + TAP_HEIGHT)
+    x = left + 0.25
+    while x + 0.25 <= right:
+        square(LICON, x, y + TAP_HEIGHT / 2, CUT)
+        x += 0.5
+    implant(implant_layer, left, y, right, y + TAP_HEIGHT)
+
+
+# -----------------------------------------------------------------------------
+# Interleaved rows
+# -----------------------------------------------------------------------------
+# Each island is a pair of gates, A then B, on a shared source, with the A
+# drain at its left end and the B drain at its right end. Islands repeat at
+# one pitch, so the row reads ABAB and maps onto itself, A for B, in the
+# centre line. Dummies outside are separate islands whose gate, source and
+# drain all sit on the supply; netgen drops such shorted devices.
+def island_centres(count, length):
+    width = 2 * END + 2 * length + SHARED
+    pitch = width + GAP
+    return [(k - (count - 1) / 2) * pitch for k in range(count)], width
+
+
+def interleaved(count, length, bottom, width):
+    centres, island_width = island_centres(count, length)
+    offset = SHARED / 2 + length / 2
+    drain = SHARED / 2 + length + END / 2
+    a_drains, b_drains, sources, a_gates, b_gates = [], [], [], [], []
+    for centre in centres:
+        box(DIFF, centre - island_width / 2, bottom, centre + island_width / 2, bottom + width)
+        for x in (centre - drain, centre, centre + drain):
+            column(x, bottom, bottom + width)
+        a_drains.append(centre - drain)
+        b_drains.append(centre + drain)
+        sources.append(centre)
+        a_gates.append(centre - offset)
+        b_gates.append(centre + offset)
+    outer = centres[-1] + island_width / 2
+    return a_drains, b_drains, sources, a_gates, b_gates, outer
+
+
+def dummy(gate_x, length, bottom, width):
+    half = length / 2
+    box(DIFF, gate_x - half - END, bottom, gate_x + half + END, bottom + width)
+    column(gate_x - half - END / 2, bottom, bottom + width)
+    column(gate_x + half + END / 2, bottom, bottom + width)
+    return gate_x - half - END, gate_x + half + END
+
+
+# -----------------------------------------------------------------------------
+# Drivers
+# -----------------------------------------------------------------------------
+tap_strip(0.0, -4.0, 4.0, PSDM)
+
+islands = DRIVER_FINGERS
+driver_top = DRIVER_Y + DRIVER_W
+sa_drains, sb_drains, driver_sources, da_gates, db_gates, driver_outer = \
+    interleaved(islands, DRIVER_L, DRIVER_Y, DRIVER_W)
+
+# da comb under the row, db comb over it, each with its contact at the
+# mirrored x, so the row is its own image turned half a turn
+bar_a_left = da_gates[0] - DRIVER_L / 2
+bar_a_right = da_gates[-1] + DRIVER_L / 2
+bar_b_left = db_gates[0] - DRIVER_L / 2
+bar_b_right = db_gates[-1] + DRIVER_L / 2
+box(POLY, bar_a_left, BAR_A_Y - 0.165, bar_a_right, BAR_A_Y + 0.165)
+box(POLY, bar_b_left, BAR_B_Y - 0.165, bar_b_right, BAR_B_Y + 0.165)
+for x in da_gates:
+    box(POLY, x - DRIVER_L / 2, BAR_A_Y, x + DRIVER_L / 2, driver_top + ENDCAP)
+for x in db_gates:
+    box(POLY, x - DRIVER_L / 2, DRIVER_Y - ENDCAP, x + DRIVER_L / 2, BAR_B_Y)
+poly_contact(-DA_X, BAR_A_Y)
+poly_contact(DA_X, BAR_B_Y)
+metal_contact(-DA_X, BAR_A_Y)
+metal_contact(DA_X, BAR_B_Y)
+via(-DA_X, BAR_A_Y)
+via(DA_X, BAR_B_Y)
+label(LI1, "da", -DA_X, BAR_A_Y)
+label(LI1, "db", DA_X, BAR_B_Y)
+
+# sources to the taps on both sides, across both combs
+tap_strip(TOP_PTAP_Y, -4.0, 4.0, PSDM)
+for x in driver_sources:
+    box(LI1, x - CUT / 2, TAP_HEIGHT / 2, x + CUT / 2, TOP_PTAP_Y + TAP_HEIGHT / 2)
+
+# sa and sb tracks over the row, at equal distances from its middle
+for x in sa_drains:
+    metal_contact(x, SA_TRACK)
+for x in sb_drains:
+    metal_contact(x, SB_TRACK)
+line(MET1, sa_drains[0], SA_TRACK, sa_drains[-1], SA_TRACK)
+line(MET1, sb_drains[0], SB_TRACK, sb_drains[-1], SB_TRACK)
+label(MET1, "sa", sa_drains[0], SA_TRACK)
+label(MET1, "sb", sb_drains[-1], SB_TRACK)
+
+# dummies on vss, gate contact below
+for side in (-1, 1):
+    gate_x = side * (driver_outer + GAP + END + DRIVER_L / 2)
+    left, right = dummy(gate_x, DRIVER_L, DRIVER_Y, DRIVER_W)
+    box(POLY, gate_x - DRIVER_L / 2, BAR_A_Y, gate_x + DRIVER_L / 2, driver_top + ENDCAP)
+    poly_contact(gate_x, BAR_A_Y)
+    box(LI1, left + END / 2 - CUT / 2, TAP_HEIGHT / 2, right - END / 2 + CUT / 2, TOP_PTAP_Y + TAP_HEIGHT / 2)
+driver_edge = driver_outer + GAP + 2 * END + DRIVER_L
+box(NSDM, -driver_edge - IMPLANT, DRIVER_Y - IMPLANT, driver_edge + IMPLANT, driver_top + IMPLANT)
+box(LVTN, -driver_edge - LVT_OVER, DRIVER_Y - LVT_OVER, driver_edge + LVT_OVER, driver_top + LVT_OVER)
+
+# -----------------------------------------------------------------------------
+# Latch, resets and outputs
+# -----------------------------------------------------------------------------
+# side -1 is the A half (xa, sa, da, outn), +1 the B half, drawn as mirror
+# images. Each half stacks its cross-coupled NMOS and PMOS on one poly, with
+# the reset, precharge and output inverter outward of it.
+LATCH_X = 1.1
+RESET_X = 2.2
+PRECHARGE_X = 2.3
+OUTPUT_X = 3.88
+TAP_X = 3.04
+
+
+def stacked_poly(x, n_length, p_length, step_y, n_bottom, p_top):
+    box(POLY, x - n_length / 2, n_bottom, x + n_length / 2, step_y)
+    box(POLY, x - p_length / 2, step_y, x + p_length / 2, p_top)
+
+
+def half(side, node, other, source, reset_net, output):
+    s = side
+    n_top = LATCH_N_Y + LATCH_N_W
+    p_top = LATCH_P_Y + LATCH_P_W
+    gate_level = INNER_LEVEL
+    own_level = OUTER_LEVEL
+
+    # cross-coupled pair on one poly, gate contact towards the centre
+    stacked_poly(s * LATCH_X, LATCH_N_L, LATCH_P_L, gate_level - 0.165,
+                 LATCH_N_Y - ENDCAP, p_top + ENDCAP)
+    device_n = device(s * LATCH_X, LATCH_N_L, LATCH_N_Y, LATCH_N_W, NSDM, poly_top=n_top + ENDCAP, lvt=True)
+    device_p = device(s * LATCH_X, LATCH_P_L, LATCH_P_Y, LATCH_P_W, PSDM, poly_bottom=LATCH_P_Y - ENDCAP, lvt=True)
+    inner_n = device_n[1] if s < 0 else device_n[0]
+    outer_n = device_n[0] if s < 0 else device_n[1]
+    inner_p = device_p[1] if s < 0 else device_p[0]
+    outer_p = device_p[0] if s < 0 else device_p[1]
+    gate_contact = s * (LATCH_X - 0.15)
+    box(POLY, s * LATCH_X, gate_level - 0.165, gate_contact, gate_level + 0.165)
+    poly_contact(gate_contact, gate_level)
+    metal_contact(gate_contact, gate_level)
+
+    # node spine from the NMOS drain to the PMOS drain
+    spine = s * (LATCH_X + 0.3)
+    box(LI1, spine - 0.115, LATCH_N_Y + 0.045, spine + 0.115, LATCH_P_Y + LATCH_P_W - 0.045)
+    metal_contact(spine, own_level)
+    label(LI1, node, spine, (n_top + LATCH_P_Y) / 2)
+
+    # PMOS source up to the well tap
+    box(LI1, inner_p - CUT / 2, LATCH_P_Y + 0.1, inner_p + CUT / 2, NTAP_Y + 0.1)
+
+    # source of the cross-coupled NMOS, and the equaliser beside it
+    metal_contact(inner_n, SA_LEVEL)
+    equaliser_contact = s * (0.075 + END / 2)
+    box(LI1, inner_n, LATCH_N_Y + 0.21 - CUT / 2, equaliser_contact, LATCH_N_Y + 0.21 + CUT / 2)
+
+    # reset of da or db, gate contact below on the clkb line
+    reset = device(s * RESET_X, 0.15, LATCH_N_Y, 0.42, NSDM, poly_bottom=CLKB_LEVEL, lvt=True)
+    reset_drain = reset[1] if s < 0 else reset[0]
+    reset_source = reset[0] if s < 0 else reset[1]
+    poly_contact(s * RESET_X, CLKB_LEVEL)
+    metal_contact(s * RESET_X, CLKB_LEVEL)
+    metal_contact(reset_drain, LATCH_N_Y + 0.21)
+    line(MET1, reset_drain, LATCH_N_Y + 0.21, s * DA_X, LATCH_N_Y + 0.21)
+    via(s * DA_X, LATCH_N_Y + 0.21)
+
+    # precharge, gate contact above on the clk line
+    precharge = device(s * PRECHARGE_X, 0.15, LATCH_P_Y, 0.42, PSDM, poly_top=CLK_LEVEL)
+    precharge_drain = precharge[1] if s < 0 else precharge[0]
+    precharge_source = precharge[0] if s < 0 else precharge[1]
+    clk_contact = s * (PRECHARGE_X - 0.15)
+    box(POLY, s * PRECHARGE_X, CLK_LEVEL - 0.165, clk_contact, CLK_LEVEL + 0.165)
+    poly_contact(clk_contact, CLK_LEVEL)
+    metal_contact(clk_contact, CLK_LEVEL)
+    box(LI1, precharge_drain, LATCH_P_Y + 0.21 - CUT / 2, outer_p, LATCH_P_Y + 0.21 + CUT / 2)
+    box(LI1, precharge_source - CUT / 2, LATCH_P_Y + 0.1, precharge_source + CUT / 2, NTAP_Y + 0.1)
+
+    # output inverter on the node
+    stacked_poly(s * OUTPUT_X, 0.15, 0.35, own_level - 0.165, LATCH_N_Y - ENDCAP, LATCH_P_Y + 0.42 + ENDCAP)
+    output_n = device(s * OUTPUT_X, 0.15, LATCH_N_Y, 0.42, NSDM, poly_top=own_level)
+    output_p = device(s * OUTPUT_X, 0.35, LATCH_P_Y, 0.42, PSDM, poly_bottom=own_level, lvt=True)
+    output_contact = s * (OUTPUT_X - 0.28)
+    box(POLY, s * OUTPUT_X, own_level - 0.165, output_contact, own_level + 0.165)
+    poly_contact(output_contact, own_level)
+    metal_contact(output_contact, own_level)
+    out_n = output_n[0] if s < 0 else output_n[1]
+    out_p = output_p[0] if s < 0 else output_p[1]
+    vss_n = output_n[1] if s < 0 else output_n[0]
+    vdd_p = output_p[1] if s < 0 else output_p[0]
+    spine_out = s * (OUTPUT_X + 0.27)
+    box(LI1, spine_out - 0.135, LATCH_N_Y + 0.045, spine_out + 0.135, LATCH_P_Y + 0.375)
+    label(LI1, output, spine_out, (n_top + LATCH_P_Y) / 2)
+    box(LI1, vdd_p - CUT / 2, LATCH_P_Y + 0.1, vdd_p + CUT / 2, NTAP_Y + 0.1)
+
+    # substrate tap between the output and the reset, both sources on it
+    box(TAP, s * TAP_X - TAP_HEIGHT / 2, LATCH_N_Y, s * TAP_X + TAP_HEIGHT / 2, LATCH_N_Y + 0.42)
+    square(LICON, s * TAP_X, LATCH_N_Y + 0.21, CUT)
+    implant(PSDM, s * TAP_X - TAP_HEIGHT / 2, LATCH_N_Y, s * TAP_X + TAP_HEIGHT / 2, LATCH_N_Y + 0.42)
+    box(LI1, vss_n, LATCH_N_Y + 0.21 - CUT / 2, reset_source, LATCH_N_Y + 0.21 + CUT / 2)
+
+    # node line from the output to the centre, the far half's line on to
+    # this half's latch gates
+    line(MET1, output_contact, OUTER_LEVEL, s * CROSS_X, OUTER_LEVEL)
+    line(MET1, s * CROSS_X, INNER_LEVEL, gate_contact, INNER_LEVEL)
+    square(MET1, s * CROSS_X, OUTER_LEVEL, PAD)
+    square(MET1, s * CROSS_X, INNER_LEVEL, PAD)
+
+    # source line to its driver, both the same length
+    drain_end = sa_drains[0] if s < 0 else sb_drains[-1]
+    line(MET1, drain_end, SB_TRACK, drain_end, SA_LEVEL)
+    line(MET1, drain_end, SA_LEVEL, inner_n, SA_LEVEL)
+
+    # local substrate tap to the tap over the drivers
+    tap_link = s * 3.35
+    metal_contact(tap_link, LATCH_N_Y + 0.21)
+    metal_contact(tap_link, TOP_PTAP_Y + TAP_HEIGHT / 2)
+    line(MET1, tap_link, TOP_PTAP_Y + TAP_HEIGHT / 2, tap_link, LATCH_N_Y + 0.21)
+    return outer_n, spine_out
+
+
+CROSS_X = 0.3
+half(-1, "xa", "xb", "sa", "da", "outn")
+half(+1, "xb", "xa", "sb", "db", "outp")
+
+# crossing of the node lines: xa rises on li1, xb on met1
+box(LI1, -CROSS_X - CUT / 2, OUTER_LEVEL, -CROSS_X + CUT / 2, CROSS_LEVEL + CUT / 2)
+box(LI1, -CROSS_X - CUT / 2, CROSS_LEVEL - CUT / 2, CROSS_X + CUT / 2, CROSS_LEVEL + CUT / 2)
+box(LI1, CROSS_X - CUT / 2, CROSS_LEVEL - CUT / 2, CROSS_X + CUT / 2, INNER_LEVEL)
+for x, y in ((-CROSS_X, OUTER_LEVEL), (CROSS_X, INNER_LEVEL)):
+    box(LI1, x - CUT / 2, y - 0.165, x + CUT / 2, y + 0.165)
+    square(MCON, x, y, CUT)
+line(MET1, CROSS_X, OUTER_LEVEL, CROSS_X, CROSS_LEVEL)
+line(MET1, CROSS_X, CROSS_LEVEL, -CROSS_X, CROSS_LEVEL)
+line(MET1, -CROSS_X, CROSS_LEVEL, -CROSS_X, INNER_LEVEL)
+
+# equaliser of sa and sb, gate contact below on the clkb line
+device(0.0, 0.15, LATCH_N_Y, 0.42, NSDM, poly_bottom=CLKB_LEVEL, lvt=True)
+poly_contact(0.0, CLKB_LEVEL)
+metal_contact(0.0, CLKB_LEVEL)
+line(MET1, -RESET_X, CLKB_LEVEL, RESET_X, CLKB_LEVEL)
+label(MET1, "clkb", -0.6, CLKB_LEVEL)
+
+# -----------------------------------------------------------------------------
+# Clock inverter, outward of the B half
+# -----------------------------------------------------------------------------
+# It has no partner, so it sits at the edge, where it loads neither half.
+CLOCK_X = 5.2
+stacked_poly(CLOCK_X, 0.15, 0.35, OUTER_LEVEL - 0.165, LATCH_N_Y - ENDCAP, LATCH_P_Y + 0.42 + ENDCAP)
+clock_n = device(CLOCK_X, 0.15, LATCH_N_Y, 0.42, NSDM, poly_top=OUTER_LEVEL)
+clock_p = device(CLOCK_X, 0.35, LATCH_P_Y, 0.42, PSDM, poly_bottom=OUTER_LEVEL, lvt=True)
+clock_contact = CLOCK_X + 0.25
+box(POLY, CLOCK_X, OUTER_LEVEL - 0.165, clock_contact, OUTER_LEVEL + 0.165)
+poly_contact(clock_contact, OUTER_LEVEL)
+metal_contact(clock_contact, OUTER_LEVEL)
+# clk and clkb carry mirror stubs on the A half, because the clk line and
+# the clkb spine otherwise pass the B half's output gate alone
+line(MET1, clock_contact, OUTER_LEVEL, clock_contact, CLK_LEVEL)
+line(MET1, -clock_contact, OUTER_LEVEL, -clock_contact, CLK_LEVEL)
+line(MET1, -clock_contact, CLK_LEVEL, clock_contact, CLK_LEVEL)
+label(MET1, "clk", clock_contact, LATCH_P_Y)
+
+clkb_spine = (clock_n[0] + clock_p[0]) / 2
+for x in (-clkb_spine, clkb_spine):
+    box(LI1, x - 0.135, CLKB_LEVEL - 0.165, x + 0.135, LATCH_P_Y + 0.375)
+    metal_contact(x, CLKB_LEVEL)
+    via(x, CLKB_LEVEL)
+# clkb reaches the inverter on met2, with a stub of the same length on the
+# A half so that sa and da see the same clkb wiring as sb and db
+via(RESET_X, CLKB_LEVEL)
+via(-RESET_X, CLKB_LEVEL)
+line(MET2, RESET_X, CLKB_LEVEL, clkb_spine, CLKB_LEVEL)
+line(MET2, -RESET_X, CLKB_LEVEL, -clkb_spine, CLKB_LEVEL)
+box(LI1, clock_p[1] - CUT / 2, LATCH_P_Y + 0.1, clock_p[1] + CUT / 2, NTAP_Y + 0.1)
+clock_tap = clock_n[1] + 0.145 + GAP + TAP_HEIGHT / 2
+box(TAP, clock_tap - TAP_HEIGHT / 2, LATCH_N_Y, clock_tap + TAP_HEIGHT / 2, LATCH_N_Y + 0.42)
+square(LICON, clock_tap, LATCH_N_Y + 0.21, CUT)
+implant(PSDM, clock_tap - TAP_HEIGHT / 2, LATCH_N_Y, clock_tap + TAP_HEIGHT / 2, LATCH_N_Y + 0.42)
+box(LI1, clock_n[1], LATCH_N_Y + 0.21 - CUT / 2, clock_tap + CUT / 2 + 0.08, LATCH_N_Y + 0.21 + CUT / 2)
+metal_contact(clock_tap, LATCH_N_Y + 0.21)
+line(MET1, 3.35, LATCH_N_Y + 0.21, clock_tap, LATCH_N_Y + 0.21)
+
+# -----------------------------------------------------------------------------
+# Well tap, tail and pair
+# -----------------------------------------------------------------------------
+tap_strip(NTAP_Y, -5.0, 5.9, NSDM)
+
+# tail across the centre line, gate along x so that it is its own mirror
+tail_top = TAIL_Y + 2 * END + TAIL_L
+box(DIFF, -TAIL_W / 2, TAIL_Y, TAIL_W / 2, tail_top)
+box(POLY, -TAIL_W / 2 - ENDCAP, TAIL_Y + END, TAIL_W / 2 + ENDCAP, TAIL_Y + END + TAIL_L)
+box(LVTN, -TAIL_W / 2 - LVT_OVER, TAIL_Y - LVT_OVER, TAIL_W / 2 + LVT_OVER, tail_top + LVT_OVER)
+for y in (TAIL_Y + END / 2, tail_top - END / 2):
+    for x in (-0.21, 0.21):
+        square(LICON, x, y, CUT)
+box(LI1, -0.375, NTAP_Y + 0.2, 0.375, TAIL_Y + END / 2 + CUT / 2)
+box(LI1, -0.375, tail_top - END / 2 - CUT / 2, 0.375, TAIL_LEVEL + CUT / 2)
+# clkb rises to the tail gate on met2 at both edges and crosses on met1,
+# clear of the node lines at the centre
+tail_contact_x = 0.75
+tail_gate_y = TAIL_Y + END + TAIL_L / 2
+clkb_rise_x = 4.35
+box(POLY, -tail_contact_x - 0.135, tail_gate_y - 0.165, tail_contact_x + 0.135, tail_gate_y + 0.165)
+for side in (-1, 1):
+    poly_contact(side * tail_contact_x, tail_gate_y)
+    metal_contact(side * tail_contact_x, tail_gate_y)
+    via(side * clkb_rise_x, CLKB_LEVEL)
+    via(side * clkb_rise_x, tail_gate_y)
+    line(MET2, side * clkb_rise_x, CLKB_LEVEL, side * clkb_rise_x, tail_gate_y)
+line(MET1, -clkb_rise_x, tail_gate_y, clkb_rise_x, tail_gate_y)
+
+# The driver row is its own image turned half a turn, da for db, so the
+# clkb line over it gets an image under it as well.
+clkb_image_y = 2 * (DRIVER_Y + DRIVER_W / 2) - CLKB_LEVEL
+for side in (-1, 1):
+    via(side * clkb_rise_x, clkb_image_y)
+    line(MET2, side * clkb_rise_x, clkb_image_y, side * clkb_rise_x, CLKB_LEVEL)
+line(MET1, -clkb_rise_x, clkb_image_y, clkb_rise_x, clkb_image_y)
+
+# pair, ABAB with the A drains (da) at the left end of each island
+pair_top = PAIR_Y + PAIR_W
+da_drains, db_drains, tail_sources, inp_gates, inn_gates, pair_outer = \
+    interleaved(PAIR_FINGERS, PAIR_L, PAIR_Y, PAIR_W)
+for x in inp_gates + inn_gates:
+    box(POLY, x - PAIR_L / 2, PAIR_Y - ENDCAP, x + PAIR_L / 2, INP_TRACK + 0.165)
+    square(LICON, x, INP_TRACK, CUT)
+    square(NPC, x, INP_TRACK, CUT + 0.2)
+    box(LI1, x - CUT / 2, INP_TRACK - CUT / 2 - 0.08, x + CUT / 2, INP_TRACK + CUT / 2 + 0.08)
+
+# inp on the lower track, inn on the upper, both leaving at the top edge
+for x in inp_gates:
+    metal_contact(x, INP_TRACK)
+for x in inn_gates:
+    box(LI1, x - CUT / 2, INP_TRACK, x + CUT / 2, INN_TRACK + CUT / 2 + 0.08)
+    metal_contact(x, INN_TRACK)
+line(MET1, inp_gates[0], INP_TRACK, inp_gates[-1], INP_TRACK)
+line(MET1, inn_gates[0], INN_TRACK, inn_gates[-1], INN_TRACK)
+line(MET1, inp_gates[0], INP_TRACK, inp_gates[0], EDGE_TOP)
+line(MET1, inn_gates[-1], INN_TRACK, inn_gates[-1], EDGE_TOP)
+label(MET1, "inp", inp_gates[0], EDGE_TOP - 0.2)
+label(MET1, "inn", inn_gates[-1], EDGE_TOP - 0.2)
+
+# drains down to their tracks, the tail under both
+for x in da_drains:
+    box(LI1, x - CUT / 2, DA_TRACK - 0.165, x + CUT / 2, PAIR_Y + 0.2)
+    metal_contact(x, DA_TRACK)
+for x in db_drains:
+    box(LI1, x - CUT / 2, DB_TRACK - 0.165, x + CUT / 2, PAIR_Y + 0.2)
+    metal_contact(x, DB_TRACK)
+for x in tail_sources:
+    box(LI1, x - CUT / 2, TAIL_LEVEL - CUT / 2, x + CUT / 2, PAIR_Y + 0.2)
+box(LI1, tail_sources[0] - CUT / 2, TAIL_LEVEL - CUT / 2, tail_sources[-1] + CUT / 2, TAIL_LEVEL + CUT / 2)
+label(LI1, "tail", 0.0, TAIL_LEVEL)
+line(MET1, da_drains[0], DA_TRACK, da_drains[-1], DA_TRACK)
+line(MET1, db_drains[0], DB_TRACK, db_drains[-1], DB_TRACK)
+
+# da and db down to the drivers on met2, equal lengths
+via(-DA_X, DA_TRACK)
+via(DA_X, DB_TRACK)
+line(MET2, -DA_X, BAR_A_Y, -DA_X, DA_TRACK)
+line(MET2, DA_X, BAR_A_Y, DA_X, DA_TRACK)
+
+# dummies on vdd, up to the top tap
+for side in (-1, 1):
+    gate_x = side * (pair_outer + GAP + END + PAIR_L / 2)
+    left, right = dummy(gate_x, PAIR_L, PAIR_Y, PAIR_W)
+    box(POLY, gate_x - PAIR_L / 2, PAIR_Y - ENDCAP, gate_x + PAIR_L / 2, INP_TRACK + 0.165)
+    square(LICON, gate_x, INP_TRACK, CUT)
+    square(NPC, gate_x, INP_TRACK, CUT + 0.2)
+    box(LI1, left + END / 2 - CUT / 2, PAIR_Y + 0.1, right - END / 2 + CUT / 2, TOP_TAP_Y + 0.1)
+pair_edge = pair_outer + GAP + 2 * END + PAIR_L
+box(LVTN, -pair_edge - LVT_OVER, PAIR_Y - LVT_OVER, pair_edge + LVT_OVER, pair_top + LVT_OVER)
+box(PSDM, -pair_edge - IMPLANT, PAIR_Y - IMPLANT, pair_edge + IMPLANT, pair_top + IMPLANT)
+implant(PSDM, -TAIL_W / 2, TAIL_Y, TAIL_W / 2, tail_top)
+
+tap_strip(TOP_TAP_Y, -5.0, 5.0, NSDM)
+
+# the two well taps joined on met1 at both edges
+for side in (-1, 1):
+    x = side * 4.80
+    metal_contact(x, NTAP_Y + TAP_HEIGHT / 2)
+    metal_contact(x, TOP_TAP_Y + TAP_HEIGHT / 2)
+    line(MET1, x, NTAP_Y + TAP_HEIGHT / 2, x, TOP_TAP_Y + TAP_HEIGHT / 2)
+label(LI1, "vdd", 3.5, TOP_TAP_Y + TAP_HEIGHT / 2)
+label(LI1, "vss", 3.0, TAP_HEIGHT / 2)
+
+box(NWELL, -5.2, LATCH_P_Y - WELL, 6.1, TOP_TAP_Y + TAP_HEIGHT + WELL)
+
+# -----------------------------------------------------------------------------
+# Implants
+# -----------------------------------------------------------------------------
+# Implant shapes closer than their spacing rule are merged into one.
+for layer, shapes in merged_boxes.items():
+    region = db.Region()
+    for shape in shapes:
+        region.insert(shape.to_itype(layout.dbu))
+    region = region.merged().sized(190).merged().sized(-190)
+    top.shapes(layer_index(layer)).insert(region)
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+bbox = top.dbbox()
+print(f"comparator: {GDS}, {bbox.width():.2f} x {bbox.height():.2f} um, "
+      f"{bbox.width() * bbox.height():.0f} um2")
