@@ -442,6 +442,10 @@ metal_contact(clock_contact, OUTER_LEVEL)
 # the clkb spine otherwise pass the B half's output gate alone
 line(MET1, clock_contact, OUTER_LEVEL, clock_contact, CLK_LEVEL)
 line(MET1, -clock_contact, OUTER_LEVEL, -clock_contact, CLK_LEVEL)
+stacked_poly(-CLOCK_X, 0.15, 0.35, OUTER_LEVEL - 0.165, LATCH_N_Y - ENDCAP, LATCH_P_Y + 0.42 + ENDCAP)
+box(POLY, -CLOCK_X, OUTER_LEVEL - 0.165, -clock_contact, OUTER_LEVEL + 0.165)
+poly_contact(-clock_contact, OUTER_LEVEL)
+metal_contact(-clock_contact, OUTER_LEVEL)
 line(MET1, -clock_contact, CLK_LEVEL, clock_contact, CLK_LEVEL)
 label(MET1, "clk", clock_contact, LATCH_P_Y)
 
@@ -480,19 +484,21 @@ for y in (TAIL_Y + END / 2, tail_top - END / 2):
         square(LICON, x, y, CUT)
 box(LI1, -0.375, NTAP_Y + 0.2, 0.375, TAIL_Y + END / 2 + CUT / 2)
 box(LI1, -0.375, tail_top - END / 2 - CUT / 2, 0.375, TAIL_LEVEL + CUT / 2)
-# clkb rises to the tail gate on met2 at both edges and crosses on met1,
-# clear of the node lines at the centre
+# clkb rises on met2 at both edges and crosses on met1 over the well tap,
+# clear of the node lines and far under the da and db tracks
 tail_contact_x = 0.75
 tail_gate_y = TAIL_Y + END + TAIL_L / 2
 clkb_rise_x = 4.35
+clkb_cross_y = NTAP_Y + TAP_HEIGHT / 2
 box(POLY, -tail_contact_x - 0.135, tail_gate_y - 0.165, tail_contact_x + 0.135, tail_gate_y + 0.165)
 for side in (-1, 1):
     poly_contact(side * tail_contact_x, tail_gate_y)
     metal_contact(side * tail_contact_x, tail_gate_y)
     via(side * clkb_rise_x, CLKB_LEVEL)
-    via(side * clkb_rise_x, tail_gate_y)
-    line(MET2, side * clkb_rise_x, CLKB_LEVEL, side * clkb_rise_x, tail_gate_y)
-line(MET1, -clkb_rise_x, tail_gate_y, clkb_rise_x, tail_gate_y)
+    via(side * clkb_rise_x, clkb_cross_y)
+    line(MET2, side * clkb_rise_x, CLKB_LEVEL, side * clkb_rise_x, clkb_cross_y)
+    line(MET1, side * tail_contact_x, clkb_cross_y, side * tail_contact_x, tail_gate_y)
+line(MET1, -clkb_rise_x, clkb_cross_y, clkb_rise_x, clkb_cross_y)
 
 # The driver row is its own image turned half a turn, da for db, so the
 # clkb line over it gets an image under it as well.
