@@ -61,11 +61,11 @@ VIA_PAD = 0.32       # met1 and met2 over a via
 # -----------------------------------------------------------------------------
 GRID = 0.005
 DRIVER_Y = 1.30
-LATCH_N_Y = 5.95
+LATCH_N_Y = 6.55
 LATCH_P_Y = LATCH_N_Y + 3.00
 NTAP_Y = LATCH_P_Y + 1.30
 TAIL_Y = NTAP_Y + 0.68
-PAIR_Y = TAIL_Y + 2.92
+PAIR_Y = TAIL_Y + 3.90
 TOP_TAP_Y = PAIR_Y + 3.20
 
 BAR_A_Y = 0.795                            # da comb under the drivers
@@ -79,9 +79,9 @@ OUTER_LEVEL = LATCH_N_Y + 1.775   # node lines, each from its output to the cent
 CROSS_LEVEL = OUTER_LEVEL + 0.45  # where the node lines cross
 INNER_LEVEL = OUTER_LEVEL + 0.90  # from the centre to the far half's gate
 CLK_LEVEL = LATCH_P_Y + 0.74
-TAIL_LEVEL = TAIL_Y + 1.67
-DB_TRACK = TAIL_LEVEL + 0.45
-DA_TRACK = TAIL_LEVEL + 0.90
+TAIL_LEVEL = TAIL_Y + 2.30
+DB_TRACK = TAIL_LEVEL + 0.80
+DA_TRACK = TAIL_LEVEL + 1.25
 INP_TRACK = PAIR_Y + PAIR_W + 0.32
 INN_TRACK = INP_TRACK + 0.45
 EDGE_TOP = TOP_TAP_Y + 0.60
@@ -532,8 +532,10 @@ label(MET1, "inp", inp_gates[0], EDGE_TOP - 0.2)
 label(MET1, "inn", inn_gates[-1], EDGE_TOP - 0.2)
 
 # drains down to their tracks, the tail under both
+# every drain stub runs down to the lower track, so da and db have the same
+# li1 beside the tail line
 for x in da_drains:
-    box(LI1, x - CUT / 2, DA_TRACK - 0.165, x + CUT / 2, PAIR_Y + 0.2)
+    box(LI1, x - CUT / 2, DB_TRACK - 0.165, x + CUT / 2, PAIR_Y + 0.2)
     metal_contact(x, DA_TRACK)
 for x in db_drains:
     box(LI1, x - CUT / 2, DB_TRACK - 0.165, x + CUT / 2, PAIR_Y + 0.2)
