@@ -391,9 +391,10 @@ def half(side, node, other, source, reset_net, output):
     square(MET1, s * CROSS_X, OUTER_LEVEL, PAD)
     square(MET1, s * CROSS_X, INNER_LEVEL, PAD)
 
-    # source line to its driver, both the same length
+    # source line to its driver, both the same length and both passing the
+    # ends of both combs
     drain_end = sa_drains[0] if s < 0 else sb_drains[-1]
-    line(MET1, drain_end, SB_TRACK, drain_end, SA_LEVEL)
+    line(MET1, drain_end, BAR_A_Y - 0.05, drain_end, SA_LEVEL)
     line(MET1, drain_end, SA_LEVEL, inner_n, SA_LEVEL)
 
     # local substrate tap to the tap over the drivers
