@@ -120,6 +120,7 @@ layout-gds:
 	$(PYTHON_EXE) layout/sample_switch.py
 	$(PYTHON_EXE) layout/dac_driver.py
 	$(PYTHON_EXE) layout/level_shifter.py
+	$(PYTHON_EXE) layout/comparator.py
 
 layout: layout-gds
 	$(SIGNOFF) run signoff/dac_array.toml

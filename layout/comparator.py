@@ -235,10 +235,9 @@ def dummy(gate_x, length, bottom, width):
 # -----------------------------------------------------------------------------
 tap_strip(0.0, -4.0, 4.0, PSDM)
 
-islands = DRIVER_FINGERS
 driver_top = DRIVER_Y + DRIVER_W
 sa_drains, sb_drains, driver_sources, da_gates, db_gates, driver_outer = \
-    interleaved(islands, DRIVER_L, DRIVER_Y, DRIVER_W)
+    interleaved(DRIVER_FINGERS, DRIVER_L, DRIVER_Y, DRIVER_W)
 
 # da comb under the row, db comb over it, each with its contact at the
 # mirrored x, so the row is its own image turned half a turn
@@ -305,31 +304,28 @@ def stacked_poly(x, n_length, p_length, step_y, n_bottom, p_top):
     box(POLY, x - p_length / 2, step_y, x + p_length / 2, p_top)
 
 
-def half(side, node, other, source, reset_net, output):
+def half(side, node, other, output):
     s = side
     n_top = LATCH_N_Y + LATCH_N_W
     p_top = LATCH_P_Y + LATCH_P_W
-    gate_level = INNER_LEVEL
-    own_level = OUTER_LEVEL
 
     # cross-coupled pair on one poly, gate contact towards the centre
-    stacked_poly(s * LATCH_X, LATCH_N_L, LATCH_P_L, gate_level - 0.165,
+    stacked_poly(s * LATCH_X, LATCH_N_L, LATCH_P_L, INNER_LEVEL - 0.165,
                  LATCH_N_Y - ENDCAP, p_top + ENDCAP)
     device_n = device(s * LATCH_X, LATCH_N_L, LATCH_N_Y, LATCH_N_W, NSDM, poly_top=n_top + ENDCAP, lvt=True)
     device_p = device(s * LATCH_X, LATCH_P_L, LATCH_P_Y, LATCH_P_W, PSDM, poly_bottom=LATCH_P_Y - ENDCAP, lvt=True)
     inner_n = device_n[1] if s < 0 else device_n[0]
-    outer_n = device_n[0] if s < 0 else device_n[1]
     inner_p = device_p[1] if s < 0 else device_p[0]
     outer_p = device_p[0] if s < 0 else device_p[1]
     gate_contact = s * (LATCH_X - 0.15)
-    box(POLY, s * LATCH_X, gate_level - 0.165, gate_contact, gate_level + 0.165)
-    poly_contact(gate_contact, gate_level)
-    metal_contact(gate_contact, gate_level)
+    box(POLY, s * LATCH_X, INNER_LEVEL - 0.165, gate_contact, INNER_LEVEL + 0.165)
+    poly_contact(gate_contact, INNER_LEVEL)
+    metal_contact(gate_contact, INNER_LEVEL)
 
     # node spine from the NMOS drain to the PMOS drain
     spine = s * (LATCH_X + 0.3)
     box(LI1, spine - 0.115, LATCH_N_Y + 0.045, spine + 0.115, LATCH_P_Y + LATCH_P_W - 0.045)
-    metal_contact(spine, own_level)
+    metal_contact(spine, OUTER_LEVEL)
     label(LI1, node, spine, (n_top + LATCH_P_Y) / 2)
 
     # PMOS source up to the well tap
@@ -362,13 +358,13 @@ def half(side, node, other, source, reset_net, output):
     box(LI1, precharge_source - CUT / 2, LATCH_P_Y + 0.1, precharge_source + CUT / 2, NTAP_Y + 0.1)
 
     # output inverter on the node
-    stacked_poly(s * OUTPUT_X, 0.15, 0.35, own_level - 0.165, LATCH_N_Y - ENDCAP, LATCH_P_Y + 0.42 + ENDCAP)
-    output_n = device(s * OUTPUT_X, 0.15, LATCH_N_Y, 0.42, NSDM, poly_top=own_level)
-    output_p = device(s * OUTPUT_X, 0.35, LATCH_P_Y, 0.42, PSDM, poly_bottom=own_level, lvt=True)
+    stacked_poly(s * OUTPUT_X, 0.15, 0.35, OUTER_LEVEL - 0.165, LATCH_N_Y - ENDCAP, LATCH_P_Y + 0.42 + ENDCAP)
+    output_n = device(s * OUTPUT_X, 0.15, LATCH_N_Y, 0.42, NSDM, poly_top=OUTER_LEVEL)
+    output_p = device(s * OUTPUT_X, 0.35, LATCH_P_Y, 0.42, PSDM, poly_bottom=OUTER_LEVEL, lvt=True)
     output_contact = s * (OUTPUT_X - 0.28)
-    box(POLY, s * OUTPUT_X, own_level - 0.165, output_contact, own_level + 0.165)
-    poly_contact(output_contact, own_level)
-    metal_contact(output_contact, own_level)
+    box(POLY, s * OUTPUT_X, OUTER_LEVEL - 0.165, output_contact, OUTER_LEVEL + 0.165)
+    poly_contact(output_contact, OUTER_LEVEL)
+    metal_contact(output_contact, OUTER_LEVEL)
     out_n = output_n[0] if s < 0 else output_n[1]
     out_p = output_p[0] if s < 0 else output_p[1]
     vss_n = output_n[1] if s < 0 else output_n[0]
@@ -402,12 +398,11 @@ def half(side, node, other, source, reset_net, output):
     metal_contact(tap_link, LATCH_N_Y + 0.21)
     metal_contact(tap_link, TOP_PTAP_Y + TAP_HEIGHT / 2)
     line(MET1, tap_link, TOP_PTAP_Y + TAP_HEIGHT / 2, tap_link, LATCH_N_Y + 0.21)
-    return outer_n, spine_out
 
 
 CROSS_X = 0.3
-half(-1, "xa", "xb", "sa", "da", "outn")
-half(+1, "xb", "xa", "sb", "db", "outp")
+half(-1, "xa", "xb", "outn")
+half(+1, "xb", "xa", "outp")
 
 # crossing of the node lines: xa rises on li1, xb on met1
 box(LI1, -CROSS_X - CUT / 2, OUTER_LEVEL, -CROSS_X + CUT / 2, CROSS_LEVEL + CUT / 2)
