@@ -33,6 +33,7 @@ SAMPLES   ?= 40
 PYTHON    ?= python3
 PYTHON_EXE ?= python3
 
+DRAWN_CELLS    := dac_array sample_switch dac_driver comparator level_shifter
 ANALOG_BENCHES := adc_dc adc_mid dac_step dac_weights comp_offset comp_memory comp_noise hold_droop
 WEIGHTS_TT     := $(BUILD)/signoff/khusar.sim.dac_weights/spec/dac_weights/tt/dac_weights.txt
 
@@ -119,12 +120,14 @@ layout-gds:
 	$(PYTHON_EXE) layout/level_shifter.py
 	$(PYTHON_EXE) layout/comparator.py
 
+# Every drawn block is signed off in its own configuration, then the DAC
+# benches rerun on the extracted core and the areas are summed as the core
+# instances them.
 layout: layout-gds
-	$(SIGNOFF) run signoff/dac_array.toml
+	for cell in $(DRAWN_CELLS); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 	$(SIGNOFF) sim $(CONFIG) dac_weights --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) dac_step --corner slow --samples 0
-	@$(PYTHON) -c "import json; figures = json.load(open('$(BUILD)/signoff/dac_array/report.json'))['figures']; \
-	  print('dac_array area, one side: %.0f um2' % figures['dac_array.area_um2'])"
+	$(PYTHON) layout/areas.py
 
 # -----------------------------------------------------------------------------
 # Real-number model
