@@ -293,3 +293,81 @@ found, and not a row: at fast the offset shift over the common-mode range has
 a sigma of 3.8 mV over 40 runs (half of them over 0.5 LSB); the locked
 offset_shift row is set at slow only, where 40 of 40 pass. The first cut's
 comparator showed 4.1 mV at fast in the same bench.
+
+5 Review of the built converter
+-------------------------------
+
+The built converter (the first cut with its drawn array) was reviewed by
+running single benches with ``signoff sim``, benches of the review's own on
+copies of the project, and a clean clone. Each case below has the run or test
+that now covers it. Results are on the extracted core: every analog block is
+drawn and simulated from its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 10 22 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, present result
+   * - Missing codes at fast under mismatch
+     - At fast the decisions fall at top-plate common modes from 0.35 V down
+       to a few mV. Near 0 V the gain ahead of the comparator's drivers fell
+       from about 5 to 1.4, so their mismatch reached the input: the trip
+       point moved by more than 0.5 LSB in 20 of 40 runs at fast and in 27
+       of 40 at fast with 0.75 V, and one of three transistor draws missed
+       code 128. offset_shift is set at slow, where the shift is small.
+     - missing codes inside the specification's ranges
+     - comp_offset searches the trip point at all eight decisions' common
+       modes and prints the worst difference from the one at 0.35 V. Rows
+       of the project's own at fast and at fast with 0.75 V. The comparator
+       was mended (design notes, "Offset shift at fast under mismatch"):
+       drivers of high W/L with a footer, a wider pair and a faster latch.
+     - @SHIFT@
+   * - Model trip point linear in common mode
+     - The model took the trip point as linear between 0.35 V and 2.7 mV,
+       where the transistors put most of the shift below 0.1 V. On one draw
+       the linear form gave 7.65 bits and 4 missing codes where the
+       measured points gave 7.14 bits and 18.
+     - the model hides the case above
+     - The model takes the trip point at each of the eight common modes from
+       the same comp_offset run and interpolates between neighbours.
+       model_sine also converts a ramp of 16 conversions a code. Row of the
+       project's own, model_no_missing_fast: no missing code in at least
+       38 of 40 draws at fast.
+     - @MODEL@
+   * - ``make tt VIN=0.31`` broken
+     - adc_dc's single-input path built a one-element vector, which ngspice
+       refuses to index ("indexing a scalar (inputs)").
+     - the specification's own example fails
+     - A single input is converted from a two-element vector with the
+       conversion count set to one, for any sign of input.
+     - tests/test_make_tt.py runs ``make tt VIN=0.31`` in ``make test``
+       and CI, and fails unless it prints code 184. ``make tt VIN=-0.31``
+       prints code 71.
+   * - Repeated times from wrdata
+     - On a 37-input sweep wrdata wrote two rows with the same time (9
+       significant digits), and measure/adc_codes.py stopped with "time
+       does not increase".
+     - a longer run cannot be read
+     - The decks set numdgt to 16, so wrdata writes 17 digits. A time that
+       repeats or goes back is still refused.
+     - tests/test_adc_codes.py: a repeated and a decreasing time are
+       refused, and two times alike to 10 digits but apart at 17 are read.
+   * - Routes between blocks without wire load
+     - The top-plate routes from the arrays to the switches and the
+       comparator, the LSB nodes and the bottom-plate routes carried no
+       estimate in sar_core.
+     - understates the top-plate parasitic
+     - sar_core holds a capacitor to vss for each route between blocks
+       (core_routes): tp and tn 1.7 fF (20 µm of met3 for arrays facing each
+       other across the switches and the comparator), xp and xn 4 fF (45 µm
+       of met5), each bottom plate 1.7 fF. dac_weights includes them.
+     - @GAIN@
+   * - Crossing of slow with the highest logic supply
+     - The crossings table lacked slow with vdig at 1.95 V.
+     - a corner of the ranges not run
+     - Crossing slow_vdig_high added to crossings/crossings.toml.
+     - @CROSSING@

@@ -105,8 +105,10 @@ module sar_logic_tb;
     end
     model.cm_high    = COMMON_MODE;
     model.cm_low     = 0.0;
-    model.trip_high  = 0.0;
-    model.trip_low   = 0.0;
+    for (int point = 0; point < model.TRIP_POINTS; point++) begin
+      model.trip_cm[point]    = COMMON_MODE * real'(point) / real'(model.TRIP_POINTS - 1);
+      model.trip_level[point] = 0.0;
+    end
     model.noise_high = 0.0;
     model.noise_low  = 0.0;
     model.hold_time  = PERIOD;
