@@ -79,7 +79,8 @@ repeat 2
 * Integration time from the evaluating comparator
 * ----------------------------------------------------------------------------
 * T runs from the tail switching on (clkb at vdd/2) until the latch nodes
-* start to discharge (xa 10 % below vdd), with no differential input.
+* start to discharge (the lower of xa and xb 10 % below vdd), with no
+* differential input. Under mismatch either side can fall.
 * A failed meas keeps its old value, so each reading starts at -1 and a
 * common mode counts only when all three readings were taken afresh. The
 * results are set before the transient, so that destroy all keeps them.
@@ -92,7 +93,8 @@ repeat 2
   let tm_trip    = -1
   let vm_da      = -1
   meas tran tm_on   when v(xcmp.clkb)=level_on fall=1
-  meas tran tm_trip when v(xcmp.xa)=level_trip fall=1
+  let latch_low = (v(xcmp.xa) + v(xcmp.xb) - abs(v(xcmp.xa) - v(xcmp.xb)))/2
+  meas tran tm_trip when latch_low=level_trip fall=1
   if tm_on > 0
     if tm_trip > tm_on
       let t_start = tm_on
