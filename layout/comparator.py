@@ -33,11 +33,13 @@ LABEL = {LI1: (67, 5), MET1: (68, 5)}
 # -----------------------------------------------------------------------------
 # Total W is fingers times finger width, and it must stay that of the
 # schematic, where each finger is its own instance.
-PAIR_W, PAIR_L, PAIR_FINGERS = 2.0, 1.0, 2
-DRIVER_W, DRIVER_L, DRIVER_FINGERS = 2.625, 0.15, 4
+PAIR_W, PAIR_L, PAIR_FINGERS = 2.5, 1.0, 2
+DRIVER_W, DRIVER_L, DRIVER_FINGERS = 3.5, 0.15, 4
 LATCH_N_W, LATCH_N_L = 1.5, 0.25
 LATCH_P_W, LATCH_P_L = 1.0, 0.35
 TAIL_W, TAIL_L = 0.84, 1.0
+FOOT_W, FOOT_L = 1.0, 0.15
+PULL_UP_L = 0.7
 
 # -----------------------------------------------------------------------------
 # Rules
@@ -60,19 +62,23 @@ VIA_PAD = 0.32       # met1 and met2 over a via
 # Rows, in um from the bottom of the p-tap
 # -----------------------------------------------------------------------------
 GRID = 0.005
-DRIVER_Y = 1.30
-LATCH_N_Y = 6.55
+BAR_A_Y = 1.085                            # da comb under the drivers
+DRIVER_Y = BAR_A_Y + 0.505
+BAR_B_Y = DRIVER_Y + DRIVER_W + 0.505      # db comb over them
+TOP_PTAP_Y = BAR_B_Y + BAR_A_Y - TAP_HEIGHT   # p-tap over the drivers, mirror of the lower one
+LATCH_N_Y = TOP_PTAP_Y + TAP_HEIGHT + 1.325
 LATCH_P_Y = LATCH_N_Y + 3.00
 NTAP_Y = LATCH_P_Y + 1.30
 TAIL_Y = NTAP_Y + 0.68
 PAIR_Y = TAIL_Y + 3.90
-TOP_TAP_Y = PAIR_Y + 3.20
+TOP_TAP_Y = PAIR_Y + PAIR_W + 1.20
 
-BAR_A_Y = 0.795                            # da comb under the drivers
-BAR_B_Y = DRIVER_Y + DRIVER_W + 0.505      # db comb over them
-TOP_PTAP_Y = BAR_B_Y + BAR_A_Y - TAP_HEIGHT   # p-tap over the drivers, mirror of the lower one
-SA_TRACK = DRIVER_Y + 1.81
-SB_TRACK = DRIVER_Y + 0.815
+FOOT_BAR_A_Y = TAP_HEIGHT + 0.255          # foot bars inside both p-taps
+FOOT_BAR_B_Y = TOP_PTAP_Y - 0.255
+SA_TRACK = DRIVER_Y + DRIVER_W / 2 + 0.50
+SB_TRACK = DRIVER_Y + DRIVER_W / 2 - 0.50
+FOOT_GATE_Y = -1.45                        # footer under the lower p-tap
+CLK_FOOT_Y = -2.10
 CLKB_LEVEL = LATCH_N_Y - 0.35
 SA_LEVEL = LATCH_N_Y + 0.75
 OUTER_LEVEL = LATCH_N_Y + 1.775   # node lines, each from its output to the centre
@@ -260,10 +266,13 @@ via(DA_X, BAR_B_Y)
 label(LI1, "da", -DA_X, BAR_A_Y)
 label(LI1, "db", DA_X, BAR_B_Y)
 
-# sources to the taps on both sides, across both combs
+# sources to the foot bars on both sides, across both combs
 tap_strip(TOP_PTAP_Y, -4.0, 4.0, PSDM)
 for x in driver_sources:
-    box(LI1, x - CUT / 2, TAP_HEIGHT / 2, x + CUT / 2, TOP_PTAP_Y + TAP_HEIGHT / 2)
+    box(LI1, x - CUT / 2, FOOT_BAR_A_Y - CUT / 2, x + CUT / 2, FOOT_BAR_B_Y + CUT / 2)
+for y in (FOOT_BAR_A_Y, FOOT_BAR_B_Y):
+    box(LI1, driver_sources[0] - CUT / 2, y - CUT / 2, driver_sources[-1] + CUT / 2, y + CUT / 2)
+label(LI1, "foot", driver_sources[0], FOOT_BAR_B_Y)
 
 # sa and sb tracks over the row, at equal distances from its middle
 for x in sa_drains:
@@ -358,9 +367,9 @@ def half(side, node, other, output):
     box(LI1, precharge_source - CUT / 2, LATCH_P_Y + 0.1, precharge_source + CUT / 2, NTAP_Y + 0.1)
 
     # output inverter on the node
-    stacked_poly(s * OUTPUT_X, 0.15, 0.35, OUTER_LEVEL - 0.165, LATCH_N_Y - ENDCAP, LATCH_P_Y + 0.42 + ENDCAP)
+    stacked_poly(s * OUTPUT_X, 0.15, PULL_UP_L, OUTER_LEVEL - 0.165, LATCH_N_Y - ENDCAP, LATCH_P_Y + 0.42 + ENDCAP)
     output_n = device(s * OUTPUT_X, 0.15, LATCH_N_Y, 0.42, NSDM, poly_top=OUTER_LEVEL)
-    output_p = device(s * OUTPUT_X, 0.35, LATCH_P_Y, 0.42, PSDM, poly_bottom=OUTER_LEVEL, lvt=True)
+    output_p = device(s * OUTPUT_X, PULL_UP_L, LATCH_P_Y, 0.42, PSDM, poly_bottom=OUTER_LEVEL, lvt=True)
     output_contact = s * (OUTPUT_X - 0.28)
     box(POLY, s * OUTPUT_X, OUTER_LEVEL - 0.165, output_contact, OUTER_LEVEL + 0.165)
     poly_contact(output_contact, OUTER_LEVEL)
@@ -369,8 +378,8 @@ def half(side, node, other, output):
     out_p = output_p[0] if s < 0 else output_p[1]
     vss_n = output_n[1] if s < 0 else output_n[0]
     vdd_p = output_p[1] if s < 0 else output_p[0]
-    spine_out = s * (OUTPUT_X + 0.27)
-    box(LI1, spine_out - 0.135, LATCH_N_Y + 0.045, spine_out + 0.135, LATCH_P_Y + 0.375)
+    spine_out = (out_n + out_p) / 2
+    box(LI1, min(out_n, out_p) - CUT / 2, LATCH_N_Y + 0.045, max(out_n, out_p) + CUT / 2, LATCH_P_Y + 0.375)
     label(LI1, output, spine_out, (n_top + LATCH_P_Y) / 2)
     box(LI1, vdd_p - CUT / 2, LATCH_P_Y + 0.1, vdd_p + CUT / 2, NTAP_Y + 0.1)
 
@@ -426,7 +435,7 @@ label(MET1, "clkb", -0.6, CLKB_LEVEL)
 # Clock inverter, outward of the B half
 # -----------------------------------------------------------------------------
 # It has no partner, so it sits at the edge, where it loads neither half.
-CLOCK_X = 5.2
+CLOCK_X = 5.3
 stacked_poly(CLOCK_X, 0.15, 0.35, OUTER_LEVEL - 0.165, LATCH_N_Y - ENDCAP, LATCH_P_Y + 0.42 + ENDCAP)
 clock_n = device(CLOCK_X, 0.15, LATCH_N_Y, 0.42, NSDM, poly_top=OUTER_LEVEL)
 clock_p = device(CLOCK_X, 0.35, LATCH_P_Y, 0.42, PSDM, poly_bottom=OUTER_LEVEL, lvt=True)
@@ -464,6 +473,41 @@ implant(PSDM, clock_tap - TAP_HEIGHT / 2, LATCH_N_Y, clock_tap + TAP_HEIGHT / 2,
 box(LI1, clock_n[1], LATCH_N_Y + 0.21 - CUT / 2, clock_tap + CUT / 2 + 0.08, LATCH_N_Y + 0.21 + CUT / 2)
 metal_contact(clock_tap, LATCH_N_Y + 0.21)
 line(MET1, 3.35, LATCH_N_Y + 0.21, clock_tap, LATCH_N_Y + 0.21)
+
+# -----------------------------------------------------------------------------
+# Footer of the drivers, on the centre line under the lower p-tap
+# -----------------------------------------------------------------------------
+# gate along x, so that it is its own mirror, with the source on top
+foot_top = FOOT_GATE_Y + FOOT_L / 2 + END
+foot_bottom = FOOT_GATE_Y - FOOT_L / 2 - END
+foot_source_y = foot_top - END / 2
+foot_drain_y = foot_bottom + END / 2
+foot_contact_x = 0.9
+box(DIFF, -FOOT_W / 2, foot_bottom, FOOT_W / 2, foot_top)
+implant(NSDM, -FOOT_W / 2, foot_bottom, FOOT_W / 2, foot_top)
+box(POLY, -foot_contact_x, FOOT_GATE_Y - FOOT_L / 2, foot_contact_x, FOOT_GATE_Y + FOOT_L / 2)
+for y in (foot_source_y, foot_drain_y):
+    for x in (-0.25, 0.25):
+        square(LICON, x, y, CUT)
+box(LI1, -0.415, foot_source_y - CUT / 2, 0.415, TAP_HEIGHT / 2)
+box(LI1, -0.415, foot_drain_y - CUT / 2, 0.415, foot_drain_y + CUT / 2)
+
+# drain up to the lower foot bar on met2
+metal_contact(0.0, foot_drain_y)
+via(0.0, foot_drain_y)
+via(0.0, FOOT_BAR_A_Y)
+metal_contact(0.0, FOOT_BAR_A_Y)
+line(MET2, 0.0, foot_drain_y, 0.0, FOOT_BAR_A_Y)
+
+# clk down both edges on met2, and under the footer on met1
+for side in (-1, 1):
+    poly_contact(side * foot_contact_x, FOOT_GATE_Y)
+    metal_contact(side * foot_contact_x, FOOT_GATE_Y)
+    line(MET1, side * foot_contact_x, FOOT_GATE_Y, side * foot_contact_x, CLK_FOOT_Y)
+    via(side * clock_contact, CLK_LEVEL)
+    via(side * clock_contact, CLK_FOOT_Y)
+    line(MET2, side * clock_contact, CLK_FOOT_Y, side * clock_contact, CLK_LEVEL)
+line(MET1, -clock_contact, CLK_FOOT_Y, clock_contact, CLK_FOOT_Y)
 
 # -----------------------------------------------------------------------------
 # Well tap, tail and pair

@@ -24,13 +24,14 @@ xckn  clkb clk  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.
 * offset shift at fast, so it is kept here.
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1    ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* pair: L of 1 um for current-factor matching, area for offset. The gate
-* loads each top plate with about 8 fF in reset and about 33 fF of oxide
-* while the channel is inverted.
-xinp1 da   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.33  pd=4.58 ps=2.33
-xinp2 da   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.33  pd=4.58 ps=2.33
-xinn1 db   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.33  pd=4.58 ps=2.33
-xinn2 db   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.33  pd=4.58 ps=2.33
+* pair: L of 1 um for current-factor matching, area for offset. A W of 5 um
+* rather than 4 gives the pair the weak-inversion current that took 36 ns off
+* the decision at slow. The gate loads each top plate with about 10 fF in
+* reset and about 41 fF of oxide while the channel is inverted.
+xinp1 da   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5  l=1    ad=0.725 as=0.4125 pd=5.58 ps=2.83
+xinp2 da   inp  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5  l=1    ad=0.725 as=0.4125 pd=5.58 ps=2.83
+xinn1 db   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5  l=1    ad=0.725 as=0.4125 pd=5.58 ps=2.83
+xinn2 db   inn  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2.5  l=1    ad=0.725 as=0.4125 pd=5.58 ps=2.83
 
 * Reset devices are lvt. A regular device of this size has only 0.75 V of
 * gate drive at slow, and with mismatch it took up to 370 ns to clear da. The
@@ -45,19 +46,25 @@ xrstb db   clkb vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0
 * Drivers must conduct before da and db reach the tail node, which sits
 * only about 0.45 V up at a common mode near 0 V and fast. Past that point
 * the pair leaves saturation and the gain ahead of the drivers falls, so
-* their mismatch reaches the input. Hence lvt at a W/L of 70, so that they
+* their mismatch reaches the input. Hence lvt at a W/L of 93, so that they
 * conduct at a lower da. At 3.5 by 0.5 um the shift sigma at fast was
 * 4.9 mV. The gate is most of the integrating capacitance and sets the
 * decision time at 0.35 V and slow, so the area stays near what it was.
 * Each is drawn as four fingers interleaved with its partner's.
-xdrva1 sa   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
-xdrva2 sa   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
-xdrva3 sa   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
-xdrva4 sa   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
-xdrvb1 sb   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
-xdrvb2 sb   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
-xdrvb3 sb   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
-xdrvb4 sb   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2.625 l=0.15 ad=0.761 as=0.433 pd=5.83 ps=2.955
+xdrva1 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
+xdrva2 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
+xdrva3 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
+xdrva4 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
+xdrvb1 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
+xdrvb2 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
+xdrvb3 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
+xdrvb4 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
+
+* The drivers' footer is open in reset and is fully on from vdig while the
+* comparator evaluates. With it the decision at slow took 60 ns less and the
+* gain ahead of the drivers at 0.35 V rose from 5.2 to 7.3 (drivers at 10.5
+* by 0.15 um, fast and 0.75 V), so the drivers could grow.
+xfoot foot clk  vss  vss sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * Cross-coupled NMOS are lvt and short for regeneration at slow and 0.75 V.
 * Behind the drivers' gain their mismatch matters little: a 10 mV offset of
@@ -87,11 +94,12 @@ xprb  xb   clk  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0
 * ----------------------------------------------------------------------------
 * Outputs, low in reset
 * ----------------------------------------------------------------------------
-* Minimum lvt pull-ups, since their gates load xa and xb. At 0.84 by 1 um
-* they held the decision back by 23 ns at slow.
-xopp  outp xb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Narrow lvt pull-ups, since their gates load xa and xb: at 0.84 by 1 um
+* they held the decision back by 23 ns at slow. Each is off with vdd across
+* it in reset, and at L of 0.35 um each leaked 140 nA at fast and 70 C.
+xopp  outp xb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xopn  outp xb   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xonp  outn xa   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xonp  outn xa   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7  ad=0.122 as=0.122 pd=1.42 ps=1.42
 xonn  outn xa   vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends
