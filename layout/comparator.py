@@ -34,7 +34,7 @@ LABEL = {LI1: (67, 5), MET1: (68, 5)}
 # Total W is fingers times finger width, and it must stay that of the
 # schematic, where each finger is its own instance.
 PAIR_W, PAIR_L, PAIR_FINGERS = 2.5, 1.0, 2
-DRIVER_W, DRIVER_L, DRIVER_FINGERS = 3.5, 0.15, 4
+DRIVER_W, DRIVER_L, DRIVER_FINGERS = 3.05, 0.15, 4
 LATCH_N_W, LATCH_N_L = 1.5, 0.25
 LATCH_P_W, LATCH_P_L = 1.0, 0.35
 TAIL_W, TAIL_L = 0.84, 1.0

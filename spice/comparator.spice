@@ -46,19 +46,19 @@ xrstb db   clkb vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0
 * Drivers must conduct before da and db reach the tail node, which sits
 * only about 0.45 V up at a common mode near 0 V and fast. Past that point
 * the pair leaves saturation and the gain ahead of the drivers falls, so
-* their mismatch reaches the input. Hence lvt at a W/L of 93, so that they
+* their mismatch reaches the input. Hence lvt at a W/L of 81, so that they
 * conduct at a lower da. At 3.5 by 0.5 um the shift sigma at fast was
 * 4.9 mV. The gate is most of the integrating capacitance and sets the
 * decision time at 0.35 V and slow, so the area stays near what it was.
 * Each is drawn as four fingers interleaved with its partner's.
-xdrva1 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
-xdrva2 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
-xdrva3 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
-xdrva4 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
-xdrvb1 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
-xdrvb2 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
-xdrvb3 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
-xdrvb4 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 ad=1.015 as=0.5775 pd=7.58 ps=3.83
+xdrva1 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
+xdrva2 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
+xdrva3 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
+xdrva4 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
+xdrvb1 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
+xdrvb2 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
+xdrvb3 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
+xdrvb4 sb   db   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
 
 * The drivers' footer is open in reset and is fully on from vdig while the
 * comparator evaluates. With it the decision at slow took 60 ns less and the
