@@ -3,11 +3,13 @@
 # comparator.py  --  mirrored dynamic amplifier and latch
 # =============================================================================
 import os
+import sys
 
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "layout", "comparator.gds")
+PNG = os.path.join(ROOT, "doc", "img", "comparator.png")
 
 # -----------------------------------------------------------------------------
 # Layers
@@ -638,3 +640,14 @@ layout.write(GDS)
 bbox = top.dbbox()
 print(f"comparator: {GDS}, {bbox.width():.2f} x {bbox.height():.2f} um, "
       f"{bbox.width() * bbox.height():.0f} um2")
+
+if "--png" in sys.argv:
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(GDS)
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(PNG), exist_ok=True)
+    view.save_image(PNG, 520, 960)
+    print(f"comparator: {PNG}")
