@@ -77,6 +77,12 @@ BLOCK_FIGURES = {
 
 FIGURES_FILE = "block_figures.txt"
 
+# Measures that a deck's search expects to fail, as in the bench's may_fail
+# in signoff/khusar.toml. comp_offset then prints no decision time, which the
+# model does not read.
+MAY_FAIL = {"comp_offset": ("t_rise", "t_fall")}
+MEASURE_ERROR = re.compile(r"^\s*Error:\s*measure\s+(\w+)\s")
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"\b(error|fatal|abort|aborted)\b", re.IGNORECASE)
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -238,6 +244,11 @@ def assemble_deck(deck, header, netlist):
     return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
 
 
+def expected_failure(line, may_fail):
+    match = MEASURE_ERROR.match(line)
+    return bool(match) and match.group(1) in may_fail
+
+
 def run_deck(name, deck, folder, header, netlist):
     """Run one deck in its own folder and return what it printed."""
     os.makedirs(folder, exist_ok=True)
@@ -253,7 +264,8 @@ def run_deck(name, deck, folder, header, netlist):
         handle.write(output)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {folder}/run.log")
-    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+    errors = [line.strip() for line in output.splitlines()
+              if ERROR_LINE.search(line) and not expected_failure(line, MAY_FAIL.get(name, ()))]
     if errors:
         raise BenchError(f"{name}: {errors[0]}")
     return output

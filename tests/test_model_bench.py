@@ -342,3 +342,22 @@ def test_clean_deck_output_is_returned(tmp_path, monkeypatch):
     script.write_text("#!/bin/sh\nexit 1\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.run_deck("deck", "deck.sp", str(tmp_path / "run"), "head.spice", "cells.spice")
+
+
+def test_expected_measure_failure_is_passed_over_only_where_listed(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    script = tmp_path / "fake_ngspice"
+    script.write_text("#!/bin/sh\necho 'offset_mv = 1'\n"
+                      "echo 'Error: measure  t_rise  when(WHEN) : out of interval'\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setattr(model_bench, "NGSPICE", str(script))
+    monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
+    output = model_bench.run_deck("comp_offset", "deck.sp", str(tmp_path / "run"), "h", "n")
+    assert "offset_mv = 1" in output
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_deck("comp_noise", "deck.sp", str(tmp_path / "run"), "h", "n")
+
+    script.write_text("#!/bin/sh\necho 'Error: measure  offset  when(WHEN) : out of interval'\nexit 0\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_deck("comp_offset", "deck.sp", str(tmp_path / "run"), "h", "n")
