@@ -32,7 +32,7 @@ PLATE = 0.14         # met3 bottom plate beyond capm
 GAP = 3.4            # capm to capm, holds one met4 line between plates
 PITCH = UNIT + GAP
 TAB = 0.6            # met3 tab under each plate for its via2
-TOPUP = 1.15         # top-up capm side, t to vss
+TOPUP = 1.15         # where the top-up capm was, t bus end
 
 # -----------------------------------------------------------------------------
 # Placement, top core row first
@@ -230,26 +230,19 @@ for column, net in enumerate(CHANNEL):
         via(VIA4, x, X_JOIN_Y, 0.8)
 
 # -----------------------------------------------------------------------------
-# t bus and top-up
+# t bus
 # -----------------------------------------------------------------------------
-# The top-up sits above the top dummy row on the t channel. Its bottom plate
-# drops to the vss track of the column on its left.
+# t carries no MIM top-up. With the drawn comparator, the switch and the route
+# estimates t already holds more than Cu/16, and with a top-up of 1.15 um the
+# gain error at fast reached -0.37 LSB. The bus still ends where the top-up
+# was, so the x exit and the outline are unchanged.
 t_column = CHANNEL.index("t")
 t_x = channel_centre(t_column)
-topup_bottom = top_of_array + 2.0
-topup_top = topup_bottom + TOPUP
-box(CAPM, t_x - TOPUP / 2, topup_bottom, t_x + TOPUP / 2, topup_top)
-box(MET3, t_x - TOPUP / 2 - PLATE, topup_bottom - PLATE, t_x + TOPUP / 2 + PLATE, topup_top + 1.0)
-via(VIA3, t_x, topup_bottom + TOPUP / 2, 0.2)
+bus_end = top_of_array + 2.0 + TOPUP / 2
+bus_top = top_of_array + 2.0 + TOPUP
 bus_bottom = PITCH + UNIT / 2 - 1.1
-box(MET4, t_x - 0.5, bus_bottom, t_x + 0.5, topup_bottom + TOPUP / 2 + 0.3)
-label(MET4, "t", t_x, topup_bottom + TOPUP / 2)
-
-tab_y = topup_top + 0.6
-vss_x = track_x(t_column, TRACKS.index("vss"))
-via(VIA2, t_x, tab_y, 0.2)
-box(MET2, vss_x - TRACK_WIDTH / 2, tab_y - 0.2, t_x + 0.2, tab_y + 0.2)
-box(MET2, vss_x - TRACK_WIDTH / 2, (ROWS - 1) * PITCH - 1.0, vss_x + TRACK_WIDTH / 2, tab_y + 0.2)
+box(MET4, t_x - 0.5, bus_bottom, t_x + 0.5, bus_end + 0.3)
+label(MET4, "t", t_x, bus_end)
 
 # -----------------------------------------------------------------------------
 # x exit
@@ -258,7 +251,7 @@ box(MET2, vss_x - TRACK_WIDTH / 2, (ROWS - 1) * PITCH - 1.0, vss_x + TRACK_WIDTH
 # bus, because coupling from t to x adds to the bridge and raises every LSB
 # weight.
 x_exit = channel_centre(CHANNEL.index("x"))
-edge_top = topup_top + 1.0
+edge_top = bus_top + 1.0
 box(MET5, x_exit - 0.8, X_JOIN_Y - 0.8, x_exit + 0.8, edge_top)
 label(MET5, "x", x_exit, edge_top - 0.8)
 

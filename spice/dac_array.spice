@@ -35,12 +35,9 @@ xu1a   x  b1   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xu1b   x  b1   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xu0a   x  b0   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
-* top-plate top-up
-* 3.5 fF. With the comparator input in reset (about 8 fF), the switch
-* diffusion (0.4 fF), the extracted wiring of t (about 7 fF) and the route
-* estimate of sar_core (1.7 fF) it brings t to about 20.5 fF, 9 % above
-* Cu/16 (18.75 fF). Resize it here and in the drawing whenever the
-* comparator input or the wiring of t changes.
-xtopup t  vss  sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+* No top-up on t. The comparator input in reset (about 10 fF), the switch
+* diffusion, the extracted wiring of t and the route estimate of sar_core
+* already give t more than Cu/16 (18.75 fF), and with a 1.15 um top-up of
+* MIM the gain error at fast reached -0.37 LSB.
 
 .ends

@@ -84,9 +84,9 @@ make tt test
 |---|---|
 | `make tt` | whole converter on transistors at typical, 16 DC inputs, codes against ideal |
 | `make corners` | every analog testbench at typical, slow and fast |
-| `make mc` | the fixed-seed mismatch runs (DNL at typical, comparator offset at slow), then a what-if of the worst DNL over 40 draws at the planned MIM mismatch of 2.8 % over the square root of the area |
-| `make sweep` | 37 inputs in quarter-LSB steps from -4.5 to +4.5 LSB around mid-scale on transistors, at fast under 3 fixed-seed mismatch draws and at fast with vdd 0.75 V, with each input's code, each code's width and the missing codes in build/sweep/records.txt |
-| `make layout` | draws the DAC array (build/layout/dac_array.gds), signs it off with `signoff run signoff/dac_array.toml` (DRC, LVS, extraction, dac_ratios and its planted fault), reruns dac_weights at tt and dac_step at slow on it, and prints its area |
+| `make mc` | the fixed-seed mismatch runs (DNL at typical, comparator offset and its shift at typical, slow and fast, the last also at 0.75 V), then a what-if of the worst DNL over 40 draws at the planned MIM mismatch of 2.8 % over the square root of the area, then `make sweep` |
+| `make sweep` | the mid-scale sweep on transistors (37 inputs from -4.5 to +4.5 LSB in quarter-LSB steps) at fast and at fast with 0.75 V, nominal and three mismatch draws each, codes and widths written to build/sweep/records.txt |
+| `make layout` | draws every analog block (build/layout/*.gds), signs each off with its own configuration (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction, the block's own row and, for the array and the comparator, a planted layout fault), reruns dac_weights at tt and dac_step at slow on the extracted core, and prints each block's area and their sum |
 | `make crossings` | each block's shortest testbench at the corner crossings of `crossings/crossings.toml`, tabled from signoff's own lines (`BENCH=` and `CROSSING=` narrow it) |
 | `make model` | real-number model at typical and at slow 70 C, then a long spectrum, a ramp's DNL and INL and an ENOB what-if at the planned MIM mismatch, written to build/model/records.txt |
 | `make test` | tests of the measurement code and of the model |
