@@ -77,8 +77,8 @@ mc: cosim layout-gds
 	$(PYTHON) measure/dnl_whatif.py $(WEIGHTS_TT)
 	$(MAKE) sweep
 
-# Mid-scale sweep at fast and at fast with 0.75 V, nominal and under
-# mismatch through the stretch rows of its own configuration. Each run's
+# Mid-scale sweep at fast and at fast with 0.75 V, under mismatch through
+# the stretch rows of its own configuration. Each run's
 # codes and widths are gathered in build/sweep/records.txt.
 sweep: cosim layout-gds
 	$(SIGNOFF) sim $(SWEEP_CONFIG) adc_sweep --corner fast --samples $(SWEEP_SAMPLES) \

@@ -86,35 +86,52 @@ source impedance of each input               1               kOhm
 ----------------------------
 
 Each figure is given at its limit beside the minimum, typical and maximum
-over the three corners, with the run that made it. "Extracted array" means
-that the DAC array was simulated from its extracted layout and every other
-block from its transistor schematic. The runs are ``make corners``,
-``make mc`` and ``make layout`` of 2026-12-25, recorded in the Corners,
-crossings and mismatch document.
+over the three corners, with the run that made it. Every analog block is
+simulated from its extracted layout; only the kit's logic cells stay
+schematics. "CI" is the clean-clone CI run of 2026-12-25, in which
+``signoff run`` simulates each bench at tt, slow and fast; "sim" is
+``signoff sim`` of the same bench at the other corners on the same design.
 
-===============================================  ===========  ========  ========  ========  ====================  ===================
-Characteristic                                   Limit        Min       Typ       Max       View                  Run
-===============================================  ===========  ========  ========  ========  ====================  ===================
-worst error of 16 DC code centres (LSB)          1            0         0         0         extracted array       adc_dc, corners
-conversion, start to eoc (clocks)                9            9         9         9         extracted array       adc_dc, corners
-gain error from bit weights (LSB)                             -0.043    +0.011    +0.055    extracted array       dac_weights, corners
-worst DNL from nominal bit weights (LSB)                      0.085     0.097     0.111     extracted array       dac_weights, corners
-worst DNL over 40 mismatch draws at tt (LSB)     0.5          0.095               0.124     extracted array       dac_weights, mc
-MSB step settled to 0.25 LSB (ns)                1100 (slow)  61.3      101.3     228.1     extracted array       dac_step, corners
-comparator decision at dec, 0.1 LSB (ns)         740          21.3      69.7      651.5     schematic             comp_offset, corners
-comparator noise at 70 C (LSB rms)               0.25         0.061     0.063     0.068     schematic, estimate   comp_noise, corners
-comparator memory (LSB)                          0.1          0.0004    0.0004    0.0013    schematic             comp_memory, corners
-top-plate droop over a conversion (LSB)          0.1 (fast)   0.0003    0.0003    0.0021    extracted array       hold_droop, corners
-===============================================  ===========  ========  ========  ========  ====================  ===================
+===============================================  ===========  ========  ========  ========  ===================
+Characteristic                                   Limit        Min       Typ       Max       Run
+===============================================  ===========  ========  ========  ========  ===================
+worst error of 16 DC code centres (LSB)          1            0         0         0         adc_dc, CI
+conversion, start to eoc (clocks)                9            9         9         9         adc_dc, CI
+gain error from bit weights (LSB)                             -0.207    -0.097    +0.004    dac_weights, sim
+worst DNL from nominal bit weights (LSB)                      0.098     0.111     0.129     dac_weights, sim
+worst DNL over 40 mismatch draws at tt (LSB)     0.5          0.106               0.124     dac_weights, CI
+MSB step settled to 0.25 LSB (ns)                1100 (slow)  61.3      101.3     228.2     dac_step, CI and sim
+comparator decision at dec, 0.1 LSB (ns)         740          15.3      52.4      701.2     comp_offset, CI
+comparator noise at 70 C (LSB rms)               0.25         0.045     0.050     0.057     comp_noise, CI
+comparator memory (LSB)                          0.1          0.0004    0.0009    0.0415    comp_memory, CI
+comparator systematic offset (mV)                0.547        0.24      0.34      0.36      comp_trip, CI
+top-plate droop over a conversion (LSB)          0.1 (fast)   0.0005    0.0005    0.0020    hold_droop, CI and sim
+===============================================  ===========  ========  ========  ========  ===================
 
 The comparator noise is an estimate from .noise, because ngspice has no
 periodic noise analysis. Its method is in the design review.
 
-The comparator offset is untrimmed. Over 40 mismatch runs its sigma is
-7.60 mV at tt, 7.78 mV at slow and 7.44 mV at fast (schematic, comp_offset;
-the specification's stretch limit is 8 mV). Its shift between 0.35 V and near
-0 V common mode has a sigma of 0.26 mV at slow, where 40 of 40 runs stay
-below 0.5 LSB, and 3.8 mV at fast, where 20 of 40 do.
+The comparator offset is untrimmed. Over 40 mismatch runs its sigma at
+0.35 V common mode is 6.25 mV at tt, 6.35 mV at slow and 6.11 mV at fast
+(comp_offset, CI; the specification's stretch limit is 8 mV). Magic extracts
+each finger of the pair, drivers and latch as its own device, so every
+finger draws its own mismatch. The trip point also moves as the common mode
+falls from 0.35 V towards 0 V over the eight decisions of a conversion. The
+table gives, over the same 40 runs, how many keep that move within half an
+LSB (2.73 mV) at every decision's common mode.
+
+==========================  ===========  ================  ===========  =============
+Corner                      Limit        Runs within       Sigma (mV)   Worst (mV)
+==========================  ===========  ================  ===========  =============
+tt                                       40 of 40          1.05         -2.47
+slow (offset_shift)         38 of 40     40 of 40          0.50         -1.28
+fast (offset_shift_fast)    38 of 40     39 of 40          1.53         -3.22
+fast, vdd 0.75 V            38 of 40     30 of 40 (open)   2.26         -4.53
+==========================  ===========  ================  ===========  =============
+
+A draw whose move passes half an LSB shifts the edges that the last
+decisions set against those that the MSB sets, so codes around them open or
+close. The row at fast with vdd at 0.75 V is open (section 12).
 
 5 Timing
 --------
@@ -134,41 +151,48 @@ k + 1        decision k captured, one plate of the higher side falls (k = 1 to 7
 
 The DAC has half a cycle (1.11 µs) to settle and the comparator half a cycle
 to decide. At slow the MSB step settles in 228 ns and the decision reaches
-the logic in 651 ns. The routed SAR logic has 9.65 ns of setup slack at its
-slow library corner and 0.29 ns of hold slack at its fast one, with a 5 %
-derate and no routing violation (``make logic-flow``).
+the logic in 701 ns on nominal devices. Under mismatch the slowest of 40
+draws at slow takes 815 ns (comp_offset, CI), still within the 1111 ns
+evaluation but past the 740 ns that the decision_time row keeps for the
+flop's setup and margin. The routed SAR logic has 9.65 ns of setup slack at
+its slow library corner and 0.29 ns of hold slack at its fast one, with a
+5 % derate and no routing violation (``make logic-flow``).
 
 6 Power
 -------
 
 Power is the average of a 16-conversion transient at 50 kS/s, taken supply by
-supply (adc_dc on the extracted array, ``make corners``). The specification's
-limit of 250 nW at typical covers the analog supply, the reference and the
-level shifter. The drive of the sampling switches, the comparator clock and
-the plate drivers comes from vdig through kit buffers and is given apart.
+supply (adc_dc, CI). The specification's limit of 250 nW at typical covers
+the analog supply, the reference and the level shifter. The drive of the
+sampling switches, the comparator clock and the plate drivers comes from
+vdig through kit buffers and is given apart.
 
 ================================================  ========  ========  ========
 Supply                                            tt        slow      fast
 ================================================  ========  ========  ========
-vdd, vrefp and level shifter (power row, 250 nW)  126.6     124.4     174.9
-of which level shifter on vdig                    20.6      15.4      50.8
-drive from vdig                                   60.8      46.8      83.3
+vdd, vrefp and level shifter (power row, 250 nW)  145.6     138.7     252.3
+of which level shifter on vdig                    23.4      17.8      55.6
+drive from vdig                                   75.2      58.1      100.2
 ================================================  ========  ========  ========
 
-All figures are in nW.
+All figures are in nW. The row holds at typical only. At fast the total is
+just past 250 nW, against 175 nW before the comparator's offset mend, and
+most of the rise is the comparator's current from vdd (design notes).
 
 7 Dynamic performance
 ---------------------
 
 ENOB and SNDR come from the real-number model of the converter
 (model/sar_adc_model.sv), which takes the bit weights of the extracted array,
-the comparator's offset and noise at both common modes and the hold droop
-from block runs at the same corner and mismatch draw, and runs the product
-logic as its sequencer. The sine is coherent, 127 cycles in 1024 samples at
--0.5 dBFS and 50 kS/s, and ENOB is (SNDR - 1.76) / 6.02 with no correction
-for the signal level. The model against the transistors agrees to 0 LSB on
-the 16 DC code centres at tt, slow and fast (model_dc, model_agreement, at
-most 1 LSB).
+the comparator's trip point at each of the eight decisions' common modes,
+its noise at both ends of that range and the hold droop from block runs at
+the same corner and mismatch draw, all on the extracted blocks, and runs the
+product logic as its sequencer. The sine is coherent, 127 cycles in 1024
+samples at -0.5 dBFS and 50 kS/s, and ENOB is (SNDR - 1.76) / 6.02 with no
+correction for the signal level. The same run converts a ramp of 16
+conversions a code for missing codes. The model against the transistors
+agrees to 0 LSB on the 16 DC code centres at tt, slow and fast (model_dc,
+model_agreement, at most 1 LSB, CI).
 
 .. list-table::
    :header-rows: 1
@@ -178,29 +202,37 @@ most 1 LSB).
      - Limit
      - Result
      - Run
-   * - ENOB at tt (enob_tt, stretch)
-     - 7.7 bits
-     - 7.889 bits
-     - model_sine, ``make model``
+   * - ENOB at tt (enob_tt, stretch; enob_typical)
+     - 7.7 bits; 7.3 bits
+     - 7.871 bits
+     - model_sine, CI
    * - SNDR at tt
      - 
-     - 49.25 dB
-     - model_sine, ``make model``
+     - 49.15 dB
+     - model_sine, CI
    * - ENOB at slow, 70 C, nominal devices
      - 
-     - 7.908 bits
+     - 7.899 bits
      - model_sine, ``make model``
    * - ENOB at slow, 70 C, 40 mismatch draws (enob_mismatch)
      - 7.3 bits in 21 of 40
-     - 7.842 to 7.898 bits, 40 of 40
-     - model_sine, ``signoff sim --samples 40``
+     - 7.798 to 7.904 bits, 40 of 40
+     - model_sine, CI
+   * - ENOB at fast, 40 mismatch draws
+     - 
+     - 7.784 to 7.878 bits
+     - model_sine, CI
+   * - draws with no missing code on the ramp at fast (model_no_missing_fast)
+     - 38 of 40
+     - 40 of 40
+     - model_sine, CI
    * - ENOB of 16384 samples, 1021 cycles, at tt and slow 70 C
      - 
-     - 7.893 and 7.896 bits
+     - 7.885 and 7.900 bits
      - ``make model``
    * - ENOB at slow 70 C over 40 draws with MIM units at 2.8 %/sqrt(area), a what-if
      - 
-     - 7.821 to 7.921 bits, 40 of 40 at 7.3 or more
+     - 7.815 to 7.908 bits, 40 of 40 at 7.3 or more
      - ``make model``
 
 An ideal 8-bit quantiser gives 7.914 bits on the same sine. The spectrum of
@@ -214,58 +246,95 @@ the long record at tt is plotted below.
 
 DNL from the measured bit weights of the extracted array is given in
 section 4. Over 40 draws of the kit's MIM mismatch at tt the worst DNL is
-0.095 to 0.124 LSB. With the unit errors drawn at the 2.8 % over the square
+0.106 to 0.124 LSB. With the unit errors drawn at the 2.8 % over the square
 root of the area in µm² that the array was sized for, a what-if on the
-nominal weights of the extracted array gives a worst DNL of 0.265 LSB, with
-40 of 40 draws within 0.5 LSB (measure/dnl_whatif.py, ``make mc``).
+nominal weights of the extracted array gives a worst DNL of 0.279 LSB, with
+40 of 40 draws within 0.5 LSB (measure/dnl_whatif.py).
 
 DNL and INL over all 256 codes come from a slow ramp of 32 conversions a code
 on the model, by code density with an end-point fit (``make model``). They
-include the comparator noise of the block runs.
+include the comparator noise and the trip point at each decision's common
+mode from the block runs.
 
 =========================  ================  ================
 Figure                     tt                slow, 70 C
 =========================  ================  ================
-DNL (LSB)                  -0.125 to 0.187   -0.126 to 0.156
-INL (LSB)                  -0.164 to 0.191   -0.143 to 0.143
+DNL (LSB)                  -0.125 to 0.188   -0.094 to 0.156
+INL (LSB)                  -0.192 to 0.203   -0.191 to 0.160
 missing codes              0                 0
 =========================  ================  ================
 
 .. image:: img/model_ramp_slow_70.png
    :width: 80 %
 
+No code is missing on the model at tt and at slow and 70 C on nominal
+devices, in 40 of 40 mismatch draws at slow and 70 C and in 40 of 40 at fast
+(CI). On transistors the mid-scale sweep misses no code in three draws at
+fast and three at fast with 0.75 V, with codes 127 and 128 between 0.5 and
+1.75 LSB wide (``make sweep``, Corners, crossings and mismatch, section 4).
+At fast with vdd at 0.75 V, 10 of 40 comparator draws move their trip point
+by more than half an LSB over the conversion (section 4), so no missing
+codes is not claimed for every draw there.
+
 9 Figure of merit
 -----------------
 
 The Walden figure of merit is P / (2^ENOB · fs). With the power row's
-126.6 nW at tt, the model's 7.889 bits and 50 kS/s it is 10.7 fJ per
-conversion step. Counting also the 60.8 nW of drive from vdig it is
-15.8 fJ per conversion step. The 0.5 V original reported 75 nW and 7.89 bits,
+145.6 nW at tt, the model's 7.871 bits and 50 kS/s it is 12.4 fJ per
+conversion step. Counting also the 75.2 nW of drive from vdig it is
+18.9 fJ per conversion step. The 0.5 V original reported 75 nW and 7.89 bits,
 about 6.3 fJ per conversion step by the same formula.
 
 10 Area and layout
 ------------------
 
-The DAC array of one side is drawn and signed off (DRC in Magic and KLayout,
-LVS in netgen, ``make layout``). It measures 124.60 by 104.65 µm
-(13,039 µm²), so both sides take 26,079 µm². Its 23 units of 300 fF and the
-top-up are placed common-centroid inside a ring of dummy units, with top
-plates on met4 and t and x routed apart with a grounded shield between them.
-The extracted t-x coupling is 0.67 fF and the worst bit weight against 64 to 1
-is 0.045 to 0.057 LSB over the corners (dac_ratios).
+Every analog block is drawn by its own klayout.db script and signed off in
+its own configuration (DRC in Magic and KLayout, LVS in netgen, extraction
+and one row on the block alone, ``make layout``). The whole-converter
+benches simulate the extracted blocks. The areas below are the drawn
+outlines, and the core column counts each block as often as the core
+instances it.
 
-The rest of the macro is not drawn. The sample switches, 14 drivers,
-comparator and level shifter hold 60 transistors, estimated at about
-2,000 µm² with about 30 µm² a device for its spacing and wiring. The SAR
-logic, placed and routed by the stock OpenROAD flow (``make logic-flow``),
-holds 205 cells (30 flip-flops) of 1,784 µm² in an 80 by 80 µm block. The
-macro is therefore about 26,080 + 2,000 + 6,400 = 34,500 µm², of which only
-the arrays and the logic are laid out.
+=============  ===============  ===========  ==========  ===========
+Block          Size (µm)        Area (µm²)   Instances   Core (µm²)
+=============  ===============  ===========  ==========  ===========
+dac_array      124.60 x 104.65  13,039       2           26,078
+sample_switch  1.43 x 2.87      4.1          2           8.2
+dac_driver     1.97 x 1.91      3.8          14          52.7
+comparator     12.21 x 23.11    282.1        1           282.1
+level_shifter  13.05 x 4.13     54.0         1           54.0
+sum                                                      26,475
+=============  ===============  ===========  ==========  ===========
+
+The DAC array places its 23 units of 300 fF common-centroid inside a ring of
+dummy units, with top plates on met4 and t and x routed apart with a
+grounded shield between them. t carries no MIM top-up. The worst bit weight
+against 64 to 1 is 0.045 to 0.057 LSB over the corners (dac_ratios, CI run of
+2026-12-25).
+
+The comparator is drawn as mirror halves about its centre line. Each input
+device is two fingers of 2.5 by 1 µm and each driver four fingers of 3.05 by
+0.15 µm, interleaved with the other side's and closed by shorted dummies. The
+routes of da and db, sa and sb and xa and xb are mirror images, and the
+clock lines have mirror stubs so that both halves see the same coupling.
+Its systematic offset on the extracted netlist is 0.34 mV at tt, 0.24 mV at
+slow and 0.36 mV at fast (systematic_offset, at most 0.547 mV, CI run of
+2026-12-25). Magic extracts each finger as its own device, so each
+finger draws its own mismatch in the offset runs.
+
+.. image:: img/comparator.png
+   :width: 35 %
 
 .. image:: img/dac_array.png
    :width: 60 %
 
-The MSB step on the extracted array at slow is plotted below.
+The SAR logic, placed and routed by the stock OpenROAD flow (``make
+logic-flow``), holds 205 cells (30 flip-flops) of 1,784 µm² in an 80 by
+80 µm block. The top level that joins the core and the logic is not drawn,
+and its routes are estimated in sar_core and sar_adc.
+
+The MSB step on the extracted core at slow is plotted below (dac_step,
+``make plots``).
 
 .. image:: img/dac_step_slow.png
    :width: 80 %
@@ -289,6 +358,9 @@ was sized for, and the DNL at 2.8 % is given as a what-if in section 8.
 12 Open items
 -------------
 
-No row of the specification is open. The array is the only analog block
-drawn; the sample switches, drivers, comparator and level shifter are
-simulated from their schematics with estimated wire loads.
+One row of the project's own is open and stands in signoff/pending: at fast
+with vdd at 0.75 V the comparator's trip point stays within 0.5 LSB of its
+value at 0.35 V in 30 of 40 mismatch runs on the extracted comparator,
+against 38 (offset_shift_fast_low_supply). At fast with vdd at 0.9 V the
+same holds in 39 of 40 runs. Three attempts to close it are recorded in the
+design notes. The top level that joins the core and the logic is not drawn.

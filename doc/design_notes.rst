@@ -61,6 +61,16 @@ Top plate below ground when the MSB plate falls
    0.007 fC while t is below ground (0.0005 LSB, hold_droop at fast,
    extracted array).
 
+Gain error past its budget once the comparator was drawn
+   With the route estimates between blocks and the drawn comparator (pair
+   5 µm wide, its input wiring extracted) the gain error from the bit
+   weights reached -0.29 LSB at typical and -0.37 LSB at fast, against the
+   0.30 LSB line of the error budget (dac_weights on the extracted core).
+   Cause: t held about 7 fF more than Cu/16 at fast, and the 3.5 fF MIM
+   top-up, already near the smallest capm, was part of it. Fix: no top-up.
+   The gain error is now -0.10 LSB at typical, +0.004 LSB at slow and
+   -0.21 LSB at fast (dac_weights, extracted core).
+
 2 SAR logic and cosimulation
 ----------------------------
 
@@ -243,6 +253,21 @@ Output pull-ups leaking at fast
    the drivers did not change the current, which cleared the drivers. Fix:
    pull-ups of 0.42 by 0.7 µm, which leak 6.7 nA in all, for about 20 ns of
    the decision at slow.
+
+Full-scale code at fast with passives high (open)
+   At the crossing of ff devices, 0.9 V and 70 C with resistors and MIM high,
+   adc_mid converted its full-scale history input (the centre of code 255)
+   as code 254 (``make crossings``), after the offset mend and the removal
+   of the top-up. The gain error from the bit weights there is only
+   +0.081 LSB. The cause is not found yet, and the case stands in
+   signoff/pending.
+
+Decision time at slow under mismatch
+   With the mended comparator the decision at slow on nominal devices takes
+   701 ns, but over 40 draws it takes 615 to 815 ns (comp_offset, CI), and
+   in 2 of 40 draws at tt, 1 at fast and 2 at fast with 0.75 V the +0.1 LSB
+   step after a bracket end did not raise dec at all, so no time was
+   printed. The decision_time row judges the nominal devices. Not mended.
 
 4 Real-number model
 -------------------

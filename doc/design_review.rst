@@ -325,7 +325,12 @@ drawn and simulated from its extraction.
        of the project's own at fast and at fast with 0.75 V. The comparator
        was mended (design notes, "Offset shift at fast under mismatch"):
        drivers of high W/L with a footer, a wider pair and a faster latch.
-     - @SHIFT@
+     - comp_offset over 40 runs (CI of 2026-12-25, extracted comparator): within
+       0.5 LSB in 40 of 40 at slow, 40 of 40 at tt, 39 of 40 at fast
+       (offset_shift_fast met) and 30 of 40 at fast with 0.75 V
+       (offset_shift_fast_low_supply, open in signoff/pending after three
+       recorded attempts). The transistor sweep of ``make sweep`` is
+       recorded in the corners document.
    * - Model trip point linear in common mode
      - The model took the trip point as linear between 0.35 V and 2.7 mV,
        where the transistors put most of the shift below 0.1 V. On one draw
@@ -337,7 +342,10 @@ drawn and simulated from its extraction.
        model_sine also converts a ramp of 16 conversions a code. Row of the
        project's own, model_no_missing_fast: no missing code in at least
        38 of 40 draws at fast.
-     - @MODEL@
+     - model_sine over 40 draws at fast (CI of 2026-12-25): no missing
+       code in 40 of 40 (model_no_missing_fast met), ENOB 7.784 to 7.878
+       bits; at slow and 70 C 40 of 40 at 7.3 bits or more (7.798 to
+       7.904 bits) and no missing code.
    * - ``make tt VIN=0.31`` broken
      - adc_dc's single-input path built a one-element vector, which ngspice
        refuses to index ("indexing a scalar (inputs)").
@@ -365,9 +373,18 @@ drawn and simulated from its extraction.
        (core_routes): tp and tn 1.7 fF (20 µm of met3 for arrays facing each
        other across the switches and the comparator), xp and xn 4 fF (45 µm
        of met5), each bottom plate 1.7 fF. dac_weights includes them.
-     - @GAIN@
+     - dac_weights gain error -0.097 LSB (tt), +0.004 LSB (slow),
+       -0.207 LSB (fast) on the extracted core after the top-up of t was
+       removed (design notes, "Gain error past its budget once the
+       comparator was drawn"); with the top-up it had reached -0.37 LSB at
+       fast. adc_dc exact at every corner (CI).
    * - Crossing of slow with the highest logic supply
      - The crossings table lacked slow with vdig at 1.95 V.
      - a corner of the ranges not run
      - Crossing slow_vdig_high added to crossings/crossings.toml.
-     - @CROSSING@
+     - ``make crossings`` on the design of the CI run: every row met at
+       slow_vdig_high (decision 693 ns, memory 0.046 LSB, settling 228 ns,
+       droop 0.0009 LSB, adc_mid exact). At ff_passives_high adc_mid reads
+       its full-scale history input as code 254 for 255 (mid_codes 1 LSB),
+       not mended and listed in signoff/pending (Corners, crossings and
+       mismatch, section 1).

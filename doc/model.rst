@@ -126,62 +126,49 @@ nominal.
 4 Results
 ---------
 
-The model's figures from ``signoff sim`` runs of model_sine and model_dc are
-given in the following table. Nominal runs have no mismatch. The rows marked
-two-point were measured before the trip point was taken at every decision's
-common mode, when it was interpolated between 0.35 V and 2.7 mV alone.
+The model's figures from the clean-clone CI run of 2026-12-25 are given in
+the following table, on the mended comparator and with every block
+extracted. Nominal runs have no mismatch.
 
 ===============================================  ===================  ===================================
 Figure                                           Corner               Result
 ===============================================  ===================  ===================================
-enob (enob_tt, at least 7.7 bits)                tt, nominal          7.889 bits, SNDR 49.25 dB
-enob                                             slow, 70 C, nominal  7.908 bits, SNDR 49.37 dB
-enob                                             fast, nominal        7.859 bits, SNDR 49.07 dB,
+enob (enob_tt, at least 7.7 bits; enob_typical)  tt, nominal          7.871 bits, SNDR 49.15 dB
+enob                                             slow, 70 C, nominal  7.899 bits, SNDR 49.31 dB
+                                                                      (``make model``)
+enob_pass (enob_mismatch, share at least 0.525)  slow, 70 C, 40 runs  40 of 40, ENOB 7.798 to 7.904 bits,
                                                                       no missing code
-enob_pass (enob_mismatch, share at least 0.525)  slow, 70 C, 40 runs  two-point: 40 of 40, ENOB 7.842 to
-                                                                      7.898 bits, median 7.874
-code_diff_lsb (model_agreement, at most 1 LSB)   tt                   0 LSB
-code_diff_lsb (model_agreement, at most 1 LSB)   slow, fast           two-point: 0 LSB at each
+no_missing_pass (model_no_missing_fast,          fast, 40 runs        40 of 40, ENOB 7.784 to 7.878 bits
+share at least 0.95)
+code_diff_lsb (model_agreement, at most 1 LSB)   tt, slow, fast       0 LSB at each
 ===============================================  ===================  ===================================
 
 The ideal 8-bit quantiser gives 49.40 dB and 7.914 bits on the same sine.
+The 81 model runs of the CI run took 4127 s of ngspice time, about 51 s a
+run, most of it hold_droop's deck (CI's bench times).
 
-The model's figures for model_no_missing_fast were tried on four draws
-only, with ``signoff sim signoff/khusar.toml model_sine --corner fast
---samples 4 -j 2``, which took 77 s of CPU time a run. Three of the four
-draws miss no code, so the share is 0.75 against the 0.95 that the row
-needs. The draws are given in the following table, with the trip points that
-comp_offset found.
+Before the comparator's offset mend, four draws at fast were tried with
+``signoff sim signoff/khusar.toml model_sine --corner fast --samples 4``. In
+one of them the trip point rose by 9.0 mV (1.64 LSB) from the MSB to the LSB
+decision, 6.4 mV of it between 0.0875 V and 2.7 mV, and codes 31, 63, 95,
+127, 191 and 223 were never given. Each of them is the last code below a
+threshold of one of the first three decisions, whose trip points lay several
+millivolts below those of the later decisions.
 
-======  ==================  ==================  ==========  =============
-Sample  Trip at 0.35 V      Trip at 2.7 mV      ENOB        Missing codes
-======  ==================  ==================  ==========  =============
-1       -1.397 mV           -0.045 mV           7.853 bits  0
-2       -5.557 mV           -1.143 mV           7.751 bits  0
-3       -0.693 mV           8.299 mV            7.475 bits  6
-4       4.873 mV            10.193 mV           7.720 bits  0
-======  ==================  ==================  ==========  =============
-
-In sample 3 the trip point rises by 9.0 mV (1.64 LSB) from the MSB to the
-LSB decision, 6.4 mV of it between 0.0875 V and 2.7 mV, and codes 31, 63,
-95, 127, 191 and 223 are never given. Each of them is the last code below a
-threshold of one of the first three decisions, whose trip points lie several
-millivolts below those of the later decisions. These figures belong to the
-present comparator, whose shift also fails offset_shift_fast in such draws.
-
-The records of ``make model`` of 2026-12-25 are given in the following table.
+The records of ``make model`` of 2026-12-25, on the same design, are given
+in the following table.
 
 ======================================  ==============  ========================================
 Record                                  Corner          Result
 ======================================  ==============  ========================================
-long spectrum, 16384 samples            tt              7.892 bits, SNDR 49.27 dB
-long spectrum, 16384 samples            slow, 70 C      7.895 bits, SNDR 49.29 dB
-ENOB over 40 draws at 2.8 %/sqrt(µm²)   slow, 70 C      7.818 to 7.920 bits, median 7.893,
+long spectrum, 16384 samples            tt              7.885 bits, SNDR 49.23 dB
+long spectrum, 16384 samples            slow, 70 C      7.900 bits, SNDR 49.32 dB
+ENOB over 40 draws at 2.8 %/sqrt(µm²)   slow, 70 C      7.815 to 7.908 bits, median 7.883,
                                                         40 of 40 at 7.3 bits or more
-ramp DNL                                tt              -0.125 to 0.187 LSB, no missing code
-ramp INL                                tt              -0.164 to 0.191 LSB
-ramp DNL                                slow, 70 C      -0.126 to 0.156 LSB, no missing code
-ramp INL                                slow, 70 C      -0.143 to 0.143 LSB
+ramp DNL                                tt              -0.125 to 0.188 LSB, no missing code
+ramp INL                                tt              -0.192 to 0.203 LSB
+ramp DNL                                slow, 70 C      -0.094 to 0.156 LSB, no missing code
+ramp INL                                slow, 70 C      -0.191 to 0.160 LSB
 ======================================  ==============  ========================================
 
 5 Planted fault
@@ -191,4 +178,6 @@ tests/faults/dac_unit_on_wrong_plate.patch wires one unit of the 8-unit plate
 b3 to b2, in the schematic and in the drawing, so that b3 holds 7 units and
 b2 holds 5. LVS still matches. On a patched copy the model gave 5.71 bits at
 slow and 70 C without mismatch and 5.69 bits at samples 1 and 2, so
-enob_mismatch read a share of 0 where it needs at least 0.525.
+enob_mismatch read a share of 0 where it needs at least 0.525. The fault is
+aimed at enob_typical, the model's ENOB at typical held to 7.3 bits, which
+costs one model run, where enob_mismatch would rerun all 40 draws.

@@ -22,46 +22,63 @@ through inverters between vrefp and vrefn.
 
 ## 1 Results
 
-Figures come from `make corners`, `make mc` and `make layout` of 2026-12-25
-(recorded with their logs' figures in doc/corners.rst), except where the run
-column names another. The View column says what was simulated: "extracted
-array" means the DAC array's extracted layout with the schematic of every
-other block; "schematic" means no drawn block is in the bench. signoff labels
-its row lines "met on the schematic" in both cases. Rows not yet measured are
+Every analog block is drawn, and every figure below comes from its extracted
+layout: the whole-converter and block benches simulate the extracted sample
+switches, DAC arrays, drivers, comparator and level shifter, and only the
+kit's logic cells stay schematics. Figures come from the clean-clone CI run
+of 2026-12-25 (`signoff run` of each configuration in signoff/), except where
+the run column names another. signoff labels its row lines "met on the
+schematic" even where a bench holds extracted blocks. Rows and cases not met are
 listed in `signoff/pending` with the reason.
 
-| Figure | Limit | Result | View | Corner | Run |
-|---|---|---|---|---|---|
-| 16 DC codes, worst error (dc_codes_tt, dc_codes) | at most 1 LSB | 0 LSB at every corner | extracted array | tt, slow, fast | adc_dc, `make corners` |
-| codes 127 and 128 after full scale of the other sign (mid_codes, mid_codes_low_supply) | 0 LSB | 0 LSB at every corner and at 0.75 V | extracted array | tt, slow, fast; 0.75 V at each | adc_mid, `make corners` |
-| start to end of conversion (eoc_clocks) | at most 9 clocks | 9 clocks | extracted array | tt, slow, fast | adc_dc, `make corners` |
-| analog, reference and level-shifter power at 50 kS/s (power) | at most 250 nW | 126.6 nW, of which level shifter 20.6 nW | extracted array | tt | adc_dc, `make corners` |
-| drive of sampling switches, comparator clock and plate drivers from vdig (drive_nw) | none | 60.8 nW (tt), 46.8 nW (slow), 83.3 nW (fast) | extracted array | tt, slow, fast | adc_dc, `make corners` |
-| lowest top plate and LSB node (t_min_mv, x_min_mv) | none | -316 and -17 mV (tt), -374 and -13 mV (slow), -281 and -26 mV (fast) | extracted array | tt, slow, fast | adc_dc, `make corners` |
-| MSB step settled to 0.25 LSB (dac_settle) | at most 1100 ns | 228.1 ns | extracted array | slow | dac_step, `make corners` |
-| worst DNL from bit weights at most 0.5 LSB (dnl_mismatch) | share at least 0.95 of 40 | 40 of 40; worst DNL 0.095 to 0.124 LSB | extracted array | tt, 40 mismatch runs | dac_weights, `make mc` |
-| worst DNL at the planned MIM mismatch of 2.8 %/sqrt(area), a what-if | none | 0.265 LSB, 40 of 40 within 0.5 LSB | extracted array, nominal weights | tt | measure/dnl_whatif.py, `make mc` |
-| gain error from bit weights | none | +0.011 LSB (tt), +0.055 LSB (slow), -0.043 LSB (fast) | extracted array | tt, slow, fast | dac_weights, `make corners` |
-| worst bit weight against 64 to 1 (dac_ratios) | at most 0.1 LSB | 0.045 to 0.057 LSB | extracted array alone | tt, slow, fast | dac_caps, `make layout` |
-| DAC array DRC (Magic and KLayout) and LVS (netgen) | clean | no violation; 24 devices and 10 ports match | layout | none | `make layout` |
-| DAC array area | none | 124.60 by 104.65 µm, 13,039 µm² a side, 26,079 µm² for both sides | layout | none | `make layout` |
-| top-plate droop difference between input levels over one conversion (hold_droop) | at most 0.1 LSB | 0.0021 LSB; 0.007 fC through the t switch while t is below ground | extracted array | fast | hold_droop, `make corners` |
-| comparator decision at dec for 0.1 LSB (decision_time) | at most 740 ns | 69.7 ns (tt), 651.5 ns (slow), 21.3 ns (fast) | schematic | tt, slow, fast | comp_offset, `make corners` |
-| comparator trip point after earlier decisions (decision_memory) | at most 0.1 LSB | 0.0004 LSB (tt, fast), 0.0013 LSB (slow) | schematic | tt, slow, fast | comp_memory, `make corners` |
-| comparator offset shift below 0.5 LSB (offset_shift) | share at least 0.95 of 40 | 40 of 40; shift sigma 0.26 mV | schematic | slow, 40 mismatch runs | comp_offset, `make mc` |
-| untrimmed comparator offset sigma (offset_sigma, stretch) | at most 8 mV | 7.78 mV (slow), 7.60 mV (tt), 7.44 mV (fast) | schematic | 40 mismatch runs at each | comp_offset, `make mc` (slow), `signoff sim --samples 40` (tt, fast) |
-| comparator noise at 70 C, estimate from .noise (comp_noise) | at most 0.25 LSB rms | 0.068 LSB rms (worst, fast) | schematic | tt, slow, fast at 70 C | comp_noise, `make corners` |
-| SAR logic self-checking bench (logic_bench) | 0 failures | 0 | RTL | none | logic_tb |
-| outputs unknown after reset (logic_reset) | 0 outputs | 0 | RTL | none | logic_reset |
-| model ENOB (enob_tt, stretch) | at least 7.7 bits | 7.889 bits | model, from block runs on the extracted array | tt | model_sine, `make model` |
-| model ENOB of 7.3 bits or more (enob_mismatch) | share at least 0.525 of 40 | 40 of 40; ENOB 7.842 to 7.898 bits, median 7.874 | model, from block runs on the extracted array | slow, 70 C, 40 mismatch runs | model_sine, `signoff sim --samples 40` |
-| model against transistors on 16 DC codes (model_agreement) | at most 1 LSB | 0 LSB at every corner | model against transistors with the extracted array | tt, slow, fast | model_dc, `signoff sim` |
-| routed logic slack and violations, 5 % derate (logic_setup_slack, logic_hold_slack, logic_route) | at least 0 ns; 0 | 9.652 ns setup (slow), 0.294 ns hold (fast), 0 violations | routed logic | ss 100 C 1.60 V and ff -40 C 1.95 V cells | logic_flow, `make logic-flow` |
+| Figure | Limit | Result | Corner | Run |
+|---|---|---|---|---|
+| 16 DC codes, worst error (dc_codes_tt, dc_codes) | at most 1 LSB | 0 LSB at every corner | tt, slow, fast | adc_dc |
+| codes 127 and 128 after full scale of the other sign (mid_codes, mid_codes_low_supply) | 0 LSB | 0 LSB at every corner and at fast with 0.75 V | tt, slow, fast | adc_mid |
+| start to end of conversion (eoc_clocks) | at most 9 clocks | 9 clocks | tt, slow, fast | adc_dc |
+| analog, reference and level-shifter power at 50 kS/s (power) | at most 250 nW | 145.6 nW, of which level shifter 23.4 nW | tt | adc_dc |
+| the same power at the other corners, no row | none | 138.7 nW (slow), 252.3 nW (fast) | slow, fast | adc_dc |
+| drive of sampling switches, comparator clock and plate drivers from vdig (drive_nw) | none | 75.2 nW (tt), 58.1 nW (slow), 100.2 nW (fast) | tt, slow, fast | adc_dc |
+| MSB step settled to 0.25 LSB (dac_settle) | at most 1100 ns | 228.2 ns | slow | dac_step |
+| worst DNL from bit weights at most 0.5 LSB (dnl_mismatch) | share at least 0.95 of 40 | 40 of 40; worst DNL 0.106 to 0.124 LSB | tt, 40 mismatch runs | dac_weights |
+| gain error from bit weights, no row | none | -0.097 LSB (tt), +0.004 LSB (slow), -0.207 LSB (fast) | tt, slow, fast | dac_weights, `signoff sim` |
+| worst bit weight against 64 to 1 (dac_ratios) | at most 0.1 LSB | 0.045 to 0.057 LSB | tt, slow, fast | dac_caps, signoff/dac_array.toml |
+| top-plate droop difference over one conversion (hold_droop) | at most 0.1 LSB | 0.0020 LSB | fast | hold_droop |
+| comparator decision at dec for 0.1 LSB (decision_time) | at most 740 ns | 52.4 ns (tt), 701.2 ns (slow), 15.3 ns (fast) | tt, slow, fast | comp_offset |
+| comparator trip point after earlier decisions (decision_memory) | at most 0.1 LSB | 0.0009 LSB (tt), 0.0415 LSB (slow), 0.0004 LSB (fast) | tt, slow, fast | comp_memory |
+| comparator noise at 70 C, estimate from .noise (comp_noise) | at most 0.25 LSB rms | 0.050 (tt), 0.045 (slow), 0.057 LSB rms (fast) | tt, slow, fast at 70 C | comp_noise |
+| comparator systematic offset, nominal devices (systematic_offset) | at most 0.547 mV | 0.34 (tt), 0.24 (slow), 0.36 mV (fast) | tt, slow, fast | comp_trip, signoff/comparator.toml |
+| comparator offset shift below 0.5 LSB (offset_shift) | share at least 0.95 of 40 | 40 of 40; shift sigma 0.50 mV | slow, 40 mismatch runs | comp_offset |
+| the same at fast (offset_shift_fast) | share at least 0.95 of 40 | 39 of 40; shift sigma 1.53 mV, worst -3.22 mV | fast, 40 mismatch runs | comp_offset |
+| the same at fast with 0.75 V (offset_shift_fast_low_supply) | share at least 0.95 of 40 | 30 of 40; shift sigma 2.26 mV, worst -4.53 mV, open in signoff/pending | fast, vdd 0.75 V, 40 mismatch runs | comp_offset |
+| untrimmed comparator offset sigma (offset_sigma, stretch) | at most 8 mV | 6.25 mV (tt), 6.35 mV (slow), 6.11 mV (fast) | 40 mismatch runs at each | comp_offset |
+| model ENOB (enob_tt, stretch; enob_typical) | at least 7.7 bits; at least 7.3 bits | 7.871 bits | tt | model_sine |
+| model ENOB of 7.3 bits or more (enob_mismatch) | share at least 0.525 of 40 | 40 of 40; ENOB 7.798 to 7.904 bits | slow, 70 C, 40 mismatch runs | model_sine |
+| model with no missing code on a ramp (model_no_missing_fast) | share at least 0.95 of 40 | 40 of 40, no missing code; ENOB 7.784 to 7.878 bits | fast, 40 mismatch runs | model_sine |
+| model against transistors on 16 DC codes (model_agreement) | at most 1 LSB | 0 LSB at every corner | tt, slow, fast | model_dc |
+| SAR logic self-checking bench (logic_bench) | 0 failures | 0 | none | logic_tb |
+| outputs unknown after reset (logic_reset) | 0 outputs | 0 | none | logic_reset |
+| routed logic slack and violations, 5 % derate (logic_setup_slack, logic_hold_slack, logic_route) | at least 0 ns; 0 | 9.652 ns setup (slow), 0.294 ns hold (fast), 0 violations | ss 100 C 1.60 V and ff -40 C 1.95 V cells | logic_flow |
+| sampling switch tracking to 0.25 LSB (track_settle) | at most 1100 ns | 262 ns (tt), 794 ns (slow), 171 ns (fast) | tt, slow, fast | switch_track, signoff/sample_switch.toml |
+| largest plate restored to 0.25 LSB (driver_restore) | at most 2000 ns | 712 ns (tt), 1618 ns (slow), 422 ns (fast) | tt, slow, fast | driver_restore, signoff/dac_driver.toml |
+| level shifter delay (shifter_delay, held_state) | at most 100 ns; held | 8.7 ns (tt), 16.4 ns (slow), 6.5 ns (fast); held at every corner | tt, slow, fast | shifter_delay, signoff/level_shifter.toml |
+| DRC (Magic and KLayout) and LVS (netgen) of every drawn block | clean | no violation, every block matches | none | `make layout` |
+| drawn area: array 13,039, switch 4.1, driver 3.8, comparator 282.1, level shifter 54.0 µm² | none | 26,475 µm² in the core (two arrays, two switches, 14 drivers) | none | layout/areas.py, `make layout` |
+
+On transistors the mid-scale sweep (37 inputs from -4.5 to +4.5 LSB in
+quarter-LSB steps, `make sweep`) misses no code in three mismatch draws at
+fast and three at fast with 0.75 V; codes 127 and 128 are 0.5 to 1.75 LSB
+wide there (doc/corners.rst). The claim of no missing codes holds for those
+draws and, on the model, for 40 of 40 draws at fast and at slow and 70 C.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at
-0.75 V, devices against passives, and the two supplies crossed) are tabled in
-doc/corners.rst from `make crossings`: every row is met at each of them.
+0.75 V, devices against passives, the two supplies crossed, and slow with
+vdig at 1.95 V) are tabled in doc/corners.rst from `make crossings`. Every
+row is met at each of them except mid_codes at ff with resistors and MIM
+high, where the full-scale input of adc_mid reads code 254 for 255; that
+case stands in `signoff/pending`.
 
+![Comparator](doc/img/comparator.png)
 ![DAC array, one side](doc/img/dac_array.png)
 
 ## 2 Getting started
@@ -85,7 +102,7 @@ make tt test
 | `make tt` | whole converter on transistors at typical, 16 DC inputs, codes against ideal |
 | `make corners` | every analog testbench at typical, slow and fast |
 | `make mc` | the fixed-seed mismatch runs (DNL at typical, comparator offset and its shift at typical, slow and fast, the last also at 0.75 V), then a what-if of the worst DNL over 40 draws at the planned MIM mismatch of 2.8 % over the square root of the area, then `make sweep` |
-| `make sweep` | the mid-scale sweep on transistors (37 inputs from -4.5 to +4.5 LSB in quarter-LSB steps) at fast and at fast with 0.75 V, nominal and three mismatch draws each, codes and widths written to build/sweep/records.txt |
+| `make sweep` | the mid-scale sweep on transistors (37 inputs from -4.5 to +4.5 LSB in quarter-LSB steps) at fast and at fast with 0.75 V, three mismatch draws each, codes and widths written to build/sweep/records.txt |
 | `make layout` | draws every analog block (build/layout/*.gds), signs each off with its own configuration (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction, the block's own row and, for the array and the comparator, a planted layout fault), reruns dac_weights at tt and dac_step at slow on the extracted core, and prints each block's area and their sum |
 | `make crossings` | each block's shortest testbench at the corner crossings of `crossings/crossings.toml`, tabled from signoff's own lines (`BENCH=` and `CROSSING=` narrow it) |
 | `make model` | real-number model at typical and at slow 70 C, then a long spectrum, a ramp's DNL and INL and an ENOB what-if at the planned MIM mismatch, written to build/model/records.txt |
@@ -102,12 +119,16 @@ figure. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
 ends in `SIGNOFF OPEN` has every failing item listed in `signoff/pending`,
 which CI prints, with the reason it is still open.
 
-A clean clone's CI run of 2026-12-25 (`.ci/run`, empty HOME, 8 cores) ended
-in `SIGNOFF PASS` for both configurations, signoff/dac_array.toml and
-signoff/khusar.toml, with all four planted faults of khusar caught and the
-one of dac_array caught. It took 18 min 32 s of wall time and 73 min of CPU,
-most of it model_sine's 41 runs and their rerun under the planted DAC wiring
-fault. CI prints each bench's count of decks run and their time.
+A clean clone's CI run of 2026-12-25 (`.ci/run`, empty HOME, 8 cores) took
+18 min 55 s of wall time and 132 min of CPU. The five drawn blocks'
+configurations (signoff/dac_array.toml, sample_switch.toml, dac_driver.toml,
+comparator.toml and level_shifter.toml) ended in `SIGNOFF PASS`, with the
+planted layout faults of the array and the comparator caught.
+signoff/khusar.toml ended in `SIGNOFF OPEN` with its four planted faults
+caught and one row open, offset_shift_fast_low_supply, which stands in
+signoff/pending with its best figure. Most of the CPU is model_sine's 81 runs
+at slow and 70 C and at fast, each with its own block runs. CI prints each
+bench's count of decks run and their time.
 
 ## 4 Documents
 
