@@ -303,7 +303,7 @@ sample_switch  1.43 x 2.87      4.1          2           8.2
 dac_driver     1.97 x 1.91      3.8          14          52.7
 comparator     12.21 x 23.11    282.1        1           282.1
 level_shifter  13.05 x 4.13     54.0         1           54.0
-sum                                                      26,475
+sum                                                      26,476
 =============  ===============  ===========  ==========  ===========
 
 The DAC array places its 23 units of 300 fF common-centroid inside a ring of

@@ -11,11 +11,13 @@ design review of the architecture, sections 1 to 6), and three cases in a
 second review of the plan. Each has the failing case, its severity, the fix
 or the reason for none, and the run that covers it with its present result.
 
-Results in the first three tables come from ``make corners`` and ``make mc``
-of 2026-12-25 (doc/corners.rst records both), unless a line names another
-run. Every run simulates the schematic of the sample switch, drivers,
-comparator and level shifter; benches that hold the DAC array (adc_dc,
-adc_mid, dac_step, dac_weights, hold_droop) simulate its extracted layout.
+Results in the first four tables come from ``make corners``, ``make mc`` and
+the review runs of the first cut (2026-12-25), unless a line names another
+run. Those runs simulated the schematic of the sample switch, drivers,
+comparator and level shifter, with the extracted DAC array where a bench
+holds the array, and the comparator before its offset mend. The results of
+the drawn and extracted core are in section 5, in the datasheet and in the
+Corners, crossings and mismatch document.
 
 1 First review of the architecture
 ----------------------------------
