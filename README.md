@@ -119,8 +119,9 @@ figure. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
 ends in `SIGNOFF OPEN` has every failing item listed in `signoff/pending`,
 which CI prints, with the reason it is still open.
 
-A clean clone's CI run of 2026-12-25 (`.ci/run`, empty HOME, 8 cores) took
-18 min 55 s of wall time and 132 min of CPU. The five drawn blocks'
+Two clean-clone CI runs of 2026-12-25 on this design (`.ci/run`, empty HOME,
+8 cores) took 18 min 55 s and 23 min 39 s of wall time, with 132 and 165 min
+of CPU; the figures of this README are those of the first. The five drawn blocks'
 configurations (signoff/dac_array.toml, sample_switch.toml, dac_driver.toml,
 comparator.toml and level_shifter.toml) ended in `SIGNOFF PASS`, with the
 planted layout faults of the array and the comparator caught.
