@@ -13,11 +13,13 @@ model_sine converts a coherent sine and a slow ramp from the same block runs.
 """
 
 import argparse
+import functools
 import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
@@ -77,10 +79,10 @@ BLOCK_FIGURES = {
 
 FIGURES_FILE = "block_figures.txt"
 
-# Measures that a deck's search expects to fail, as in the bench's may_fail
-# in signoff/khusar.toml. comp_offset then prints no decision time, which the
-# model does not read.
-MAY_FAIL = {"comp_offset": ("t_rise", "t_fall")}
+# Measures that a deck's search expects to fail are its bench's may_fail in
+# the sign-off configuration. comp_offset then prints no decision time, which
+# the model does not read.
+CONFIG = os.path.join(ROOT, "signoff", "khusar.toml")
 MEASURE_ERROR = re.compile(r"^\s*Error:\s*measure\s+(\w+)\s")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -244,6 +246,18 @@ def assemble_deck(deck, header, netlist):
     return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
 
 
+@functools.cache
+def may_fail(bench):
+    """Return the measures that bench's may_fail lists in the configuration."""
+    try:
+        with open(CONFIG, "rb") as handle:
+            benches = tomllib.load(handle).get("bench", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read {CONFIG}: {error}")
+    return tuple(name for entry in benches if entry.get("name") == bench
+                 for name in entry.get("may_fail", []))
+
+
 def expected_failure(line, may_fail):
     match = MEASURE_ERROR.match(line)
     return bool(match) and match.group(1) in may_fail
@@ -265,7 +279,7 @@ def run_deck(name, deck, folder, header, netlist):
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {folder}/run.log")
     errors = [line.strip() for line in output.splitlines()
-              if ERROR_LINE.search(line) and not expected_failure(line, MAY_FAIL.get(name, ()))]
+              if ERROR_LINE.search(line) and not expected_failure(line, may_fail(name))]
     if errors:
         raise BenchError(f"{name}: {errors[0]}")
     return output

@@ -361,3 +361,15 @@ def test_expected_measure_failure_is_passed_over_only_where_listed(tmp_path, mon
     script.write_text("#!/bin/sh\necho 'Error: measure  offset  when(WHEN) : out of interval'\nexit 0\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.run_deck("comp_offset", "deck.sp", str(tmp_path / "run"), "h", "n")
+
+
+def test_may_fail_comes_from_the_configuration(tmp_path, monkeypatch):
+    assert model_bench.may_fail("comp_offset") == ("t_rise", "t_fall")
+    assert model_bench.may_fail("comp_noise") == ()
+    monkeypatch.setattr(model_bench, "CONFIG", str(tmp_path / "none.toml"))
+    model_bench.may_fail.cache_clear()
+    try:
+        with pytest.raises(model_bench.BenchError):
+            model_bench.may_fail("comp_offset")
+    finally:
+        model_bench.may_fail.cache_clear()
