@@ -52,8 +52,14 @@ all: test tt
 # -----------------------------------------------------------------------------
 # Whole converter at typical
 # -----------------------------------------------------------------------------
-# VIN converts one differential input in place of the 16 code centres.
-tt: cosim layout-gds
+# VIN converts one differential input in place of the 16 code centres. It is
+# checked before anything is built, so the logic and layouts are made by a
+# second make and not as prerequisites. The check reads VIN from the
+# environment, where make puts a variable set on its command line, because a
+# quote in VIN would break the shell line.
+tt:
+	$(if $(VIN),@$(PYTHON) scripts/check_vin.py "$$VIN")
+	@$(MAKE) --no-print-directory cosim layout-gds
 	$(SIGNOFF) sim $(CONFIG) adc_dc --corner tt $(if $(VIN),--at vin=$(VIN))
 	@grep -h '^conversion' $(BUILD)/signoff/khusar.sim.adc_dc/spec/adc_dc/tt*/post.log
 

@@ -99,7 +99,7 @@ make tt test
 
 | Command | Runs |
 |---|---|
-| `make tt` | whole converter on transistors at typical, 16 DC inputs, codes against ideal |
+| `make tt` | whole converter on transistors at typical, 16 DC inputs, codes against ideal. `VIN` converts one differential input instead and must be a number of volts from -0.7 to 0.7, plain or with an exponent (3.1e-1), which keeps both inputs within 0 to 0.7 V. Any other VIN stops make before it builds or simulates |
 | `make corners` | every analog testbench at typical, slow and fast |
 | `make mc` | the fixed-seed mismatch runs (DNL at typical, comparator offset and its shift at typical, slow and fast, the last also at 0.75 V), then a what-if of the worst DNL over 40 draws at the planned MIM mismatch of 2.8 % over the square root of the area, then `make sweep` |
 | `make sweep` | the mid-scale sweep on transistors (37 inputs from -4.5 to +4.5 LSB in quarter-LSB steps) at fast and at fast with 0.75 V, three mismatch draws each, codes and widths written to build/sweep/records.txt |
