@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # =============================================================================
-# run_crossings.py  --  shortest block benches at each corner crossing
+# run_crossings.py  --  block benches and DC codes at each crossing
 # =============================================================================
-"""Runs each block's shortest bench at every crossing through signoff sim and
-tables what signoff printed. The verdicts are signoff's own lines, copied."""
+"""Runs each block's shortest bench and the 16 DC code centres at every
+crossing through signoff sim and tables what signoff printed. The verdicts are
+signoff's own lines, copied."""
 
 import argparse
 import subprocess
@@ -17,11 +18,14 @@ TABLE = ROOT / "build" / "crossings" / "table.md"
 
 # comp_noise is left out: its row runs it at 70 C whatever the crossing, so
 # the comparator is crossed with the offset search and the memory bench.
+# adc_dc is not the shortest converter bench, but it is the one that shows
+# whether every code centre converts exactly.
 BENCHES = {
     "comp_offset": "comparator",
     "comp_memory": "comparator",
     "dac_step": "DAC and drivers",
     "hold_droop": "hold",
+    "adc_dc": "whole converter",
     "adc_mid": "whole converter",
 }
 CROSSINGS = {
