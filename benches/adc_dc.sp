@@ -149,11 +149,13 @@ meas tran idd    avg i(vdd)    from=$&tfrom to=$&tto
 meas tran iref   avg i(vref)   from=$&tfrom to=$&tto
 meas tran ishift avg i(vshift) from=$&tfrom to=$&tto
 meas tran idig   avg i(vdig)   from=$&tfrom to=$&tto
-let vddv      = @vdd[dc]
-let vdigv     = @vdig[dc]
-let power     = -(idd*vddv + iref*vrefv + ishift*vdigv)*1e9
-let shift_nw  = -ishift*vdigv*1e9
-let drive_nw  = -idig*vdigv*1e9
+let vddv          = @vdd[dc]
+let vdigv         = @vdig[dc]
+let power         = -(idd*vddv + iref*vrefv + ishift*vdigv)*1e9
+let comparator_nw = -idd*vddv*1e9
+let reference_nw  = -iref*vrefv*1e9
+let shift_nw      = -ishift*vdigv*1e9
+let drive_nw      = -idig*vdigv*1e9
 
 * -----------------------------------------------------------------------------
 * Lowest top-plate and LSB node voltages after the first sample
@@ -179,6 +181,8 @@ if failed > 0
   echo "adc_dc: a measurement failed, so no figure is printed"
 else
   echo "power_nw = $&power"
+  echo "comparator_nw = $&comparator_nw"
+  echo "reference_nw = $&reference_nw"
   echo "shift_nw = $&shift_nw"
   echo "drive_nw = $&drive_nw"
   echo "x_min_mv = $&x_min_mv"
