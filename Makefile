@@ -45,7 +45,7 @@ MODEL_DIR      := $(BUILD)/model
 MODEL_TT       := $(MODEL_DIR)/signoff_tt
 MODEL_SLOW     := $(MODEL_DIR)/signoff_slow_70
 
-.PHONY: all tt corners mc sweep crossings test cosim logic logic-bench logic-reset logic-flow layout layout-gds model plots signoff
+.PHONY: all tt corners mc sweep crossings power test cosim logic logic-bench logic-reset logic-flow layout layout-gds model plots signoff
 
 all: test tt
 
@@ -96,6 +96,28 @@ sweep: cosim layout-gds
 crossings: cosim layout-gds
 	$(PYTHON) crossings/run_crossings.py $(addprefix --bench ,$(BENCH)) \
 	    $(addprefix --crossing ,$(CROSSING)) $(addprefix --jobs ,$(JOBS))
+
+# -----------------------------------------------------------------------------
+# Power by supply and block
+# -----------------------------------------------------------------------------
+# The adc_dc deck and adc_idle at each corner, then the datasheet's table,
+# which is committed. The runs take about 13.5 min of CPU, almost all of it
+# in the adc_dc deck, and 7 min of wall time at two runs at a time.
+POWER_CONFIG  := records/power.toml
+POWER_DIR     := $(BUILD)/power
+POWER_CORNERS := tt slow fast ff_passives_high
+POWER_TABLE   := doc/power_table.inc
+POWER_JOBS    ?= 2
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+power: cosim layout-gds
+	$(SIGNOFF) sim $(POWER_CONFIG) adc_dc_power adc_idle --samples 0 -j $(POWER_JOBS) \
+	    --corner $(subst $(space),$(comma),$(POWER_CORNERS)) --out $(POWER_DIR)
+	$(PYTHON) measure/power_table.py $(POWER_DIR) $(addprefix --corner ,$(POWER_CORNERS)) \
+	    --out $(POWER_TABLE)
 
 # -----------------------------------------------------------------------------
 # Measurement code tests

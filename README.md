@@ -106,6 +106,7 @@ make tt test
 | `make layout` | draws every analog block (build/layout/*.gds), signs each off with its own configuration (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction, the block's own row and, for the array and the comparator, a planted layout fault), reruns dac_weights at tt and dac_step at slow on the extracted core, and prints each block's area and their sum |
 | `make crossings` | each block's shortest testbench at the corner crossings of `crossings/crossings.toml`, tabled from signoff's own lines (`BENCH=` and `CROSSING=` narrow it) |
 | `make model` | real-number model at typical and at slow 70 C, then a long spectrum, a ramp's DNL and INL and an ENOB what-if at the planned MIM mismatch, written to build/model/records.txt |
+| `make power` | the adc_dc deck and the idle converter (adc_idle) at tt, slow, fast and ff_passives_high, then the datasheet's table of switching and static power by supply (doc/power_table.inc), about 13.5 min of CPU |
 | `make test` | tests of the measurement code and of the model |
 | `make plots` | runs `make model` and the MSB step at slow, then redraws the datasheet's plots in doc/img (installs matplotlib) |
 | `make logic` | SAR logic self-checking testbench and Icarus reset test, then the logic through the stock OpenROAD flow with its timing at both library corners (`make logic-flow`) |
