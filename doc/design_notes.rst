@@ -269,6 +269,69 @@ Decision time at slow under mismatch
    step after a bracket end did not raise dec at all, so no time was
    printed. The decision_time row judges the nominal devices. Not mended.
 
+Comparator power at ff three times that at typical
+   While converting, the comparator drew 119.5 nW from vdd at fast and at
+   ff_passives_high (ff devices, 0.9 V, 70 C, resistors and MIM high),
+   against 35.8 nW at typical, and only 6.0 nW of it with the converter idle
+   (adc_dc_power and adc_idle, ``make power``, extracted blocks). A copy of
+   adc_dc that wrote the vdd current at typical and at ff_passives_high was
+   integrated over each of the 120 comparator clocks after the first
+   conversion, split at the clock edges and where the first output crossed
+   half of vdd. The table gives the charge from vdd in fC a clock.
+
+   ==========================  =======  ================
+   Phase                       tt       ff_passives_high
+   ==========================  =======  ================
+   evaluation to decision      31       39
+   rest of the evaluation      26       210
+   reset                       54       83
+   sum                         112      332
+   ==========================  =======  ================
+
+   The decision came 14 ns after the clock on average at typical and 6 ns at
+   ff_passives_high, and within 44 ns at every clock, so no decision was long
+   metastable. From 100 ns after the decision to the end of the evaluation a
+   steady 154 nA flowed at ff_passives_high against 6 nA at typical, 155 fC a
+   clock or 56 nW. Cause: in a transient of the schematic comparator alone,
+   148 nA of the 150 nA drawn late in the evaluation at ff flowed in the
+   latch PMOS of the low side (lvt, 1 by 0.35 µm), which is off with vdd
+   across it. Its current passes through the cross-coupled NMOS that is on,
+   the drivers and the footer to ground. In reset both latch nodes sit at
+   vdd and the path carries nothing. The same device passes 1.7 nA at typical
+   and 7 pA at slow. The rest of the charge rose from 106 to 177 fC a clock,
+   more than the ratio of the supplies gives, and was not split further. Not
+   mended, as the power row holds at typical only. With latch PMOS of 1 by
+   0.7 µm the same transient drew 8.4 nA at ff, but their cost in decision
+   time at slow has not been run.
+
+Wire load of dec against the drawn blocks
+   The benches load dec with 18 fF (3 fF in sar_core and 15 fF in sar_adc),
+   which the level shifter switches at vdig. The drawn blocks point to a
+   shorter route than the 100 µm behind the 15 fF. The arrays (124.6 by
+   104.65 µm) face each other across the channel that holds the switches
+   and the comparator, and t leaves each array 62.3 µm from the edge that
+   holds its plate pins and drivers. The logic (80 by 80 µm, core 60 by 60
+   µm) is taken to stand on that side with dec on its facing edge. With the
+   level shifter (13.05 µm long, output at its outer end) placed beside the
+   comparator on the logic's side, dec runs about 43 µm along the channel
+   to the core's edge, 5 to 10 µm across to the logic, 0 to 40 µm along the
+   logic's edge to the pin and at least 10 µm in to the port buffer that
+   the flow inserts, 58 to 103 µm in all. By the kit's Magic extraction
+   rules minimum met2 over field holds 0.078 fF/µm (17.5 aF/µm² of area and
+   37.76 aF/µm on each edge) and minimum met3 0.086 fF/µm. The sky130hd RC
+   correlation of the logic flow, which counts neighbouring wires, gives
+   0.136 fF/µm for met2 and 0.215 fF/µm for met3. With 2 fF of buffer
+   input, dec holds 6.5 to 16 fF on met2, about 9 fF at the middle length
+   of 70 µm, and up to 24 fF on met3 among neighbours over the longest
+   route. 18 fF is therefore pessimistic, by about a factor of two, for a
+   met2 route. Placing dec's pin at the point of the logic's edge nearest
+   the channel would remove most of the spread. A copy of adc_dc with 9 fF
+   on dec drew 21.1 nW in the level shifter at typical against 23.4 nW, and
+   53.2 nW against 55.2 nW at ff_passives_high, so the wire load of dec
+   takes about a fifth of the level shifter's power at typical and under a
+   tenth at ff_passives_high. The estimates in sar_adc are left as they are
+   until the top level is drawn.
+
 4 Real-number model
 -------------------
 
