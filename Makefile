@@ -34,7 +34,7 @@ PYTHON    ?= python3
 PYTHON_EXE ?= python3
 
 DRAWN_CELLS    := dac_array sample_switch dac_driver comparator level_shifter
-ANALOG_BENCHES := adc_dc adc_mid dac_step dac_weights comp_offset comp_memory comp_noise hold_droop
+ANALOG_BENCHES := adc_dc adc_mid dac_step dac_weights comp_offset comp_memory comp_kick comp_noise hold_droop
 WEIGHTS_TT     := $(BUILD)/signoff/khusar.sim.dac_weights/spec/dac_weights/tt/dac_weights.txt
 
 SWEEP_CONFIG   := records/sweep.toml

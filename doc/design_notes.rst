@@ -254,20 +254,68 @@ Output pull-ups leaking at fast
    pull-ups of 0.42 by 0.7 µm, which leak 6.7 nA in all, for about 20 ns of
    the decision at slow.
 
-Full-scale code at fast with passives high (open)
+Full-scale code at fast with passives high
    At the crossing of ff devices, 0.9 V and 70 C with resistors and MIM high,
    adc_mid converted its full-scale history input (the centre of code 255)
    as code 254 (``make crossings``), after the offset mend and the removal
-   of the top-up. The gain error from the bit weights there is only
-   +0.081 LSB. The cause is not found yet, and the case stands in
-   signoff/pending.
+   of the top-up, and adc_dc converted code centres 225, 236 and 253 one
+   code low. The gain error from the bit weights there is only +0.081 LSB.
+   The cause is the kick of the next note, which the comparator benches
+   could not show. With the wider restore device of the drivers adc_dc and
+   adc_mid are exact there (``signoff sim crossings/crossings.toml adc_dc
+   --corner ff_passives_high``, extracted blocks).
 
-Decision time at slow under mismatch
-   With the mended comparator the decision at slow on nominal devices takes
-   701 ns, but over 40 draws it takes 615 to 815 ns (comp_offset, CI), and
-   in 2 of 40 draws at tt, 1 at fast and 2 at fast with 0.75 V the +0.1 LSB
-   step after a bracket end did not raise dec at all, so no time was
-   printed. The decision_time row judges the nominal devices. Not mended.
+Kick on the floating top plates at the last decision
+   The wider tail (0.84 by 1 µm, taken for decision time) brought back the
+   kick of the first note of this section. In the converter the top plates
+   float, and at the top of the range the N side's seven bottom plates are
+   held up only by the drivers' restore devices (lvt, 0.55 by 0.35 µm, about
+   39 kOhm at tt). When the tail turns on, the pair's channel charge kicks
+   both top plates, the up plates follow, and tn moves further than tp,
+   whose fallen plates the nfets hold. comp_kick (the extracted comparator
+   on the extracted arrays and drivers, plates floating after the sample)
+   showed the top-plate difference moving by up to 0.72 LSB at fast, 0.43
+   LSB at tt and 0.15 LSB at slow at last decisions taken with 0.25 LSB.
+   Restore devices of 2.2, 4.4 and 8.8 µm (schematic drivers, fast) gave
+   0.30, 0.09 and 0.12 LSB. The review's copies had also shown 0.05 LSB
+   with 10 pF on every bottom plate and 0.21 LSB with a 0.42 by 4 µm tail,
+   which costs decision time at slow. Fix: restore devices of 4.4 µm,
+   4.9 kOhm at tt against a fallen plate's 2.3 kOhm. Each driver gains
+   about 12 fF of gate, about 14 nW of drive from vdig at tt, and its cell
+   grows from 3.8 to 11.3 µm². The kick is now at most 0.104 LSB at fast,
+   0.055 LSB at tt and 0.027 LSB at slow (comp_kick, extracted, before the
+   comparator's redraw), with every decision right.
+
+Latch imbalance of the drawn comparator in place
+   Before the redraw, comp_kick at tt turned one mid-scale last decision of
+   0.25 LSB although the top plates moved by only 0.04 LSB, and which of
+   the two turned changed with the solver's tolerance. A transient showed
+   xa 3 mV below xb from the clock edge on, before any signal, and da 1.5 mV
+   above db. Cause: in the extracted cell clk reaches xb through 18 aF more
+   wiring than xa, and clkb reaches db through 25 aF more than da, so the
+   clock edges set the latch off balance. At fast the latch fires after only
+   about 6 ns, while the pair's gain is still near 1, so the imbalance
+   reaches the input as over 1 mV. The schematic comparator in the same
+   bench starts balanced and decides right. The bench now runs at reltol
+   1e-5, as comp_trip does, because a decision of 1.4 mV made at
+   fast depends on the timestep at 1e-4.
+
+Decision time in place
+   comp_kick also takes the first decision of a conversion with 0.1 LSB at
+   0.35 V, as comp_offset takes decision_time. At slow dec turns 775 and
+   780 ns after the clock for the two signs, against 701 ns in comp_offset,
+   so the decision_time_in_place row misses its 740 ns. The floating plates
+   are not the cause: their common mode moves by 0.12 mV in that
+   evaluation, and with the sampling switch still closed the latch fired
+   within 3 ns of the floating case. The cause is the history. comp_offset
+   times a decision that follows one of the opposite sign 1.11 µs earlier,
+   and when clk falls the footer's overlap leaves the drivers' common source
+   at -0.17 V and the tail node at 0.58 V, so the drivers conduct at a lower
+   da. The first decision of a conversion follows 3.3 µs of reset, by which
+   time the source has leaked back to 0 V. On the extracted comparator
+   alone at slow, driven as in comp_offset, a fresh decision took 761 ns and
+   one after an opposite decision 694 ns (a copy of comp_offset's timing,
+   not kept). Not mended. The row stands in signoff/pending.
 
 Comparator power at ff three times that at typical
    While converting, the comparator drew 119.5 nW from vdd at fast and at
@@ -303,6 +351,20 @@ Comparator power at ff three times that at typical
    mended, as the power row holds at typical only. With latch PMOS of 1 by
    0.7 µm the same transient drew 8.4 nA at ff, but their cost in decision
    time at slow has not been run.
+
+Power row raised by the wider restore devices
+   The 4.4 µm restore devices raised the power row at typical from 145.6 to
+   146.3 nW (adc_dc, extracted blocks). The reference drew 0.8 nW more, the
+   charge of the larger drain junction and of the gate overlap, which
+   couples the 1.8 V gate step into each plate that is restored. The level
+   shifter paid it back. Its output buffer follows q, which rises slowly
+   through the 4 µm load, and while q crosses the middle of its swing the
+   buffer conducts across vdig. With the buffer's pull-up at the minimum
+   0.42 µm in place of 0.84 µm the level shifter drew 21.8 nW in place of
+   23.4 nW, and the row reads 144.7 nW. The shifter's delay is 16.1 ns at
+   slow (16.4 ns before) and the decision at slow 700.9 ns (comp_offset).
+   Latch PMOS of 1 by 0.7 µm, the mend of the previous note, saved only
+   0.24 nW at typical and cost 11.5 ns at slow, so they were not taken.
 
 Wire load of dec against the drawn blocks
    The benches load dec with 18 fF (3 fF in sar_core and 15 fF in sar_adc),

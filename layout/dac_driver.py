@@ -30,7 +30,7 @@ LVTN = (125, 44)
 # Both gates share their drain edge at x = 0, so one li1 line joins the
 # drains, and the sources, taps and gate contact all sit to the left.
 NMOS_W, NMOS_L = 0.42, 0.15
-PMOS_W, PMOS_L = 0.55, 0.35
+PMOS_W, PMOS_L = 4.4, 0.35
 END = 0.29           # diffusion past the gate, as ad and as assume
 CONTACT = 0.17
 GATE_GAP = 0.055     # licon to gate
@@ -121,13 +121,22 @@ nmos_y = NMOS_Y + NMOS_W / 2
 pmos_y = PMOS_Y + PMOS_W / 2
 half = CONTACT / 2
 
-for x, y in [(drain_x, nmos_y), (drain_x, pmos_y), (nmos_source_x, nmos_y),
-             (pmos_source_x, pmos_y), (ptap_x, nmos_y), (ntap_x, pmos_y)]:
+# pfet source and drain contacted along their width
+PITCH = 2 * CONTACT
+pmos_count = int((PMOS_W - 2 * 0.12 - CONTACT) / PITCH) + 1
+pmos_first = pmos_y - (pmos_count - 1) * PITCH / 2
+pmos_ys = [pmos_first + k * PITCH for k in range(pmos_count)]
+
+for x, y in [(drain_x, nmos_y), (nmos_source_x, nmos_y), (ptap_x, nmos_y), (ntap_x, pmos_y)]:
     contact(x, y)
+for y in pmos_ys:
+    contact(drain_x, y)
+    contact(pmos_source_x, y)
 
 # y joins the drains
-box(LI1, drain_x - half, nmos_y - half - LI_END, drain_x + half, pmos_y + half + LI_END)
-label("y", drain_x, (nmos_y + pmos_y) / 2)
+box(LI1, drain_x - half, nmos_y - half - LI_END, drain_x + half, pmos_ys[-1] + half + LI_END)
+label("y", drain_x, (nmos_y + PMOS_Y) / 2)
+box(LI1, pmos_source_x - half, pmos_ys[0] - half - LI_END, pmos_source_x + half, pmos_ys[-1] + half + LI_END)
 
 # vrefp joins the pfet source to the n-well tap
 box(LI1, ntap_x - half - LI_END, pmos_y - half, pmos_source_x + half + LI_END, pmos_y + half)

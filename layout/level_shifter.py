@@ -173,16 +173,17 @@ box(NPC, -0.47, 1.9, 0.47, 2.27)
 # Output inverter, on the q side
 # -----------------------------------------------------------------------------
 INV_GATE = -6.15
-box(POLY, INV_GATE, NMOS_Y - 0.13, INV_GATE + 0.15, PMOS_Y + 0.84 + 0.13)
+INV_P_W = 0.42
+box(POLY, INV_GATE, NMOS_Y - 0.13, INV_GATE + 0.15, PMOS_Y + INV_P_W + 0.13)
 nsource, ndrain = device(INV_GATE, 0.15, NMOS_Y, 0.42)
-psource, pdrain = device(INV_GATE, 0.15, PMOS_Y, 0.84)
+psource, pdrain = device(INV_GATE, 0.15, PMOS_Y, INV_P_W)
 contacts(nsource, NMOS_Y, 0.42)
 contacts(ndrain, NMOS_Y, 0.42)
-contacts(psource, PMOS_Y, 0.84)
-contacts(pdrain, PMOS_Y, 0.84)
+contacts(psource, PMOS_Y, INV_P_W)
+contacts(pdrain, PMOS_Y, INV_P_W)
 box(LI1, nsource - CUT / 2, PTAP_Y + 0.2, nsource + CUT / 2, NMOS_Y + 0.375)
 box(LI1, psource - CUT / 2, PMOS_Y + 0.13, psource + CUT / 2, NTAP_Y + 0.2)
-box(LI1, ndrain - CUT / 2, NMOS_Y + 0.045, ndrain + CUT / 2, PMOS_Y + 0.795)
+box(LI1, ndrain - CUT / 2, NMOS_Y + 0.045, ndrain + CUT / 2, PMOS_Y + INV_P_W - 0.045)
 label("y", ndrain, 2.0)
 
 inverter_x = INV_GATE - 0.135

@@ -4,11 +4,11 @@
 .subckt dac_driver a y vrefp vrefn vss
 
 * restore
-* Low threshold because its gate drive is only vrefp. It restores the plates
-* while sampling alone, so it is kept narrow. The largest plate is b3 with
-* 8 Cu, which at slow it brings to within 1 mV of vrefp in about 1.7 us of
-* the 2.22 us sampling phase.
-xup    y  a  vrefp  vrefp  sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35  ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* lvt, since its gate drive is only vrefp. At 4.4 um an up plate sees
+* 4.9 kOhm at tt against a fallen plate's 2.3 kOhm (0.55 um gave 39 kOhm,
+* and the comparator's kick then moved the floating side's top plate enough
+* to turn last decisions at fast). Costs 12 fF of gate, about 14 nW of drive.
+xup    y  a  vrefp  vrefp  sky130_fd_pr__pfet_01v8_lvt w=4.4  l=0.35  ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * fall
 * Minimum size. With a gate drive of vdig it is small beside the 1 kOhm

@@ -18,6 +18,8 @@ xkq   q    qb   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=
 xkqb  qb   q    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output buffer
-xyp   y    q    vdig vdig sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Minimum pull-up. q rises slowly through its long load, and the buffer
+* conducts across vdig meanwhile; at 0.84 um it drew 1.3 nW more at tt.
+xyp   y    q    vdig vdig sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xyn   y    q    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends
