@@ -233,7 +233,9 @@ Offset shift at fast under mismatch
 
    Fix: a footer at clk under the drivers, open in reset. With it the
    decision at slow took 60 ns less and the gain ahead of the drivers at
-   0.35 V rose. The pair went from 4 to 5 µm wide for 36 ns more, and the
+   0.35 V rose from 5.2 to 7.3 (drivers of 10.5 by 0.15 µm, fast, 0.75 V).
+   The cross-coupled NMOS behind them matter little: a 10 mV offset of one
+   moved the shift by 0.7 mV at fast and 0.75 V. The pair went from 4 to 5 µm wide for 36 ns more, and the
    drivers grew into that time (14 by 0.15 µm, W/L 93). Over 40 runs of
    comp_offset (schematic) the shift is within 0.5 LSB in 39 of 40 at fast
    (sigma 1.07 mV) and in 35 of 40 at fast with 0.75 V (sigma 1.53 mV, worst
@@ -284,7 +286,9 @@ Kick on the floating top plates at the last decision
    about 12 fF of gate, about 14 nW of drive from vdig at tt, and its cell
    grows from 3.8 to 11.3 µm². The kick is now at most 0.104 LSB at fast,
    0.055 LSB at tt and 0.027 LSB at slow (comp_kick, extracted, before the
-   comparator's redraw), with every decision right.
+   comparator's redraw), with every decision right. The tail was left as it
+   is, because a stronger one had raised the offset shift at fast and a
+   weaker one costs decision time at slow.
 
 Latch imbalance of the drawn comparator in place
    Before the redraw, comp_kick at tt turned one mid-scale last decision of
