@@ -72,8 +72,9 @@ LATCH_N_Y = TOP_PTAP_Y + TAP_HEIGHT + 1.325
 LATCH_P_Y = LATCH_N_Y + 3.00
 NTAP_Y = LATCH_P_Y + 1.30
 TAIL_Y = NTAP_Y + 0.68
-PAIR_Y = TAIL_Y + 3.90
-TOP_TAP_Y = PAIR_Y + PAIR_W + 1.20
+TAIL_TOP = TAIL_Y + 2 * END + TAIL_L
+PAIR_Y = TAIL_TOP + 1.12                   # over its drain tracks
+TOP_TAP_Y = PAIR_Y + PAIR_W + 1.17         # over its gate tracks
 
 FOOT_BAR_A_Y = TAP_HEIGHT + 0.255          # foot bars inside both p-taps
 FOOT_BAR_B_Y = TOP_PTAP_Y - 0.255
@@ -87,14 +88,12 @@ OUTER_LEVEL = LATCH_N_Y + 1.775   # node lines, each from its output to the cent
 CROSS_LEVEL = OUTER_LEVEL + 0.45  # where the node lines cross
 INNER_LEVEL = OUTER_LEVEL + 0.90  # from the centre to the far half's gate
 CLK_LEVEL = LATCH_P_Y + 0.74
-TAIL_LEVEL = TAIL_Y + 2.30
-DB_TRACK = TAIL_LEVEL + 0.80
-DA_TRACK = TAIL_LEVEL + 1.25
-INP_TRACK = PAIR_Y + PAIR_W + 0.32
-INN_TRACK = INP_TRACK + 0.45
-EDGE_TOP = TOP_TAP_Y + 0.60
+FAR_DRAIN_TRACK = PAIR_Y - 0.82           # da and db under the pair
+NEAR_DRAIN_TRACK = PAIR_Y - 0.32
+NEAR_GATE_TRACK = PAIR_Y + PAIR_W + 0.32   # inp and inn over it
+FAR_GATE_TRACK = NEAR_GATE_TRACK + 0.50
 
-DA_X = 1.48          # da and db verticals on met2, at -DA_X and +DA_X
+TAP_LINK_X = 3.55    # latch taps down to the p-tap over the drivers, on li1
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -199,102 +198,164 @@ def tap_strip(y, left, right, implant_layer):
 
 
 # -----------------------------------------------------------------------------
-# Interleaved rows
+# Common-centroid rows
 # -----------------------------------------------------------------------------
-# Each island is a pair of gates, A then B, on a shared source, with the A
-# drain at its left end and the B drain at its right end. Islands repeat at
-# one pitch, so the row reads ABAB and maps onto itself, A for B, in the
-# centre line. Dummies outside are separate islands whose gate, source and
-# drain all sit on the supply; netgen drops such shorted devices.
+# Each island is an A gate and a B gate on a shared source, with each drain
+# at its own end. Islands alternate A B and B A, so the row reads A B B A
+# (A B B A A B B A with four islands), both centroids sit on the centre
+# line, and half the fingers of each device carry current to the left and
+# half to the right. Dummies outside are separate islands whose gate, source
+# and drain all sit on the supply; netgen drops such shorted devices.
+#
+# Both ends of such a row are A drains, which face the dummies. A tap between
+# neighbouring islands gives every B drain, and the A drains in the middle, a
+# supply neighbour at the same distance, so the drains of A and B load alike.
+ISLAND_TAP = 0.29
+ISLAND_GAP = 2 * GAP + ISLAND_TAP
+
+
 def island_centres(count, length):
     width = 2 * END + 2 * length + SHARED
-    pitch = width + GAP
+    pitch = width + ISLAND_GAP
     return [(k - (count - 1) / 2) * pitch for k in range(count)], width
 
 
-def interleaved(count, length, bottom, width):
+def common_centroid(count, length, bottom, width, implant_layer, tap_layer):
     centres, island_width = island_centres(count, length)
     offset = SHARED / 2 + length / 2
     drain = SHARED / 2 + length + END / 2
+    top_edge = bottom + width
     a_drains, b_drains, sources, a_gates, b_gates = [], [], [], [], []
-    for centre in centres:
-        box(DIFF, centre - island_width / 2, bottom, centre + island_width / 2, bottom + width)
+    for k, centre in enumerate(centres):
+        a_side = -1 if k % 2 == 0 else 1
+        left, right = centre - island_width / 2, centre + island_width / 2
+        box(DIFF, left, bottom, right, top_edge)
+        implant(implant_layer, left, bottom, right, top_edge)
         for x in (centre - drain, centre, centre + drain):
-            column(x, bottom, bottom + width)
-        a_drains.append(centre - drain)
-        b_drains.append(centre + drain)
+            column(x, bottom, top_edge)
+        a_drains.append(centre + a_side * drain)
+        b_drains.append(centre - a_side * drain)
         sources.append(centre)
-        a_gates.append(centre - offset)
-        b_gates.append(centre + offset)
+        a_gates.append(centre + a_side * offset)
+        b_gates.append(centre - a_side * offset)
+
+    # island taps, their implant filling the gap between the islands' own
+    for x in [(a + b) / 2 for a, b in zip(centres, centres[1:])]:
+        box(TAP, x - ISLAND_TAP / 2, bottom, x + ISLAND_TAP / 2, top_edge)
+        column(x, bottom, top_edge)
+        half_gap = ISLAND_GAP / 2 - IMPLANT
+        box(tap_layer, x - half_gap, bottom - IMPLANT, x + half_gap, top_edge + IMPLANT)
     outer = centres[-1] + island_width / 2
     return a_drains, b_drains, sources, a_gates, b_gates, outer
 
 
-def dummy(gate_x, length, bottom, width):
+def dummy(gate_x, length, bottom, width, implant_layer):
     half = length / 2
     box(DIFF, gate_x - half - END, bottom, gate_x + half + END, bottom + width)
+    implant(implant_layer, gate_x - half - END, bottom, gate_x + half + END, bottom + width)
     column(gate_x - half - END / 2, bottom, bottom + width)
     column(gate_x + half + END / 2, bottom, bottom + width)
     return gate_x - half - END, gate_x + half + END
 
 
 # -----------------------------------------------------------------------------
+# Crossed tracks
+# -----------------------------------------------------------------------------
+# Net P runs near the row on the left and far from it on the right, net Q
+# the other way round, so that each is the other's image in the centre line.
+# At the centre Q bridges on met2 and P steps on met1. P takes a met2 hop of
+# the bridge's length on its left half, so both nets have two vias.
+BRIDGE = 0.45
+HOP_X = -2.50        # over the left island of the pair
+
+
+def crossed_tracks(near, far, near_end, far_end):
+    hop = abs(far - near) + 2 * BRIDGE
+
+    # Q: far on the left, bridge, near on the right
+    line(MET1, -far_end, far, -BRIDGE, far)
+    via(-BRIDGE, far)
+    line(MET2, -BRIDGE, far, -BRIDGE, near)
+    line(MET2, -BRIDGE, near, BRIDGE, near)
+    via(BRIDGE, near)
+    line(MET1, BRIDGE, near, near_end, near)
+
+    # P: near on the left with its hop, step, far on the right
+    line(MET1, -near_end, near, HOP_X, near)
+    via(HOP_X, near)
+    line(MET2, HOP_X, near, HOP_X + hop, near)
+    via(HOP_X + hop, near)
+    line(MET1, HOP_X + hop, near, 0.0, near)
+    line(MET1, 0.0, near, 0.0, far)
+    line(MET1, 0.0, far, far_end, far)
+
+
+def gate_contact(x, track):
+    """pair or dummy gate contacted on a track over the row"""
+    square(LICON, x, track, CUT)
+    square(NPC, x, track, CUT + 0.2)
+    box(LI1, x - CUT / 2, track - CUT / 2 - 0.08, x + CUT / 2, track + CUT / 2 + 0.08)
+
+
+# -----------------------------------------------------------------------------
 # Drivers
 # -----------------------------------------------------------------------------
-tap_strip(0.0, -4.0, 4.0, PSDM)
+tap_strip(0.0, -5.0, 5.0, PSDM)
 
 driver_top = DRIVER_Y + DRIVER_W
 sa_drains, sb_drains, driver_sources, da_gates, db_gates, driver_outer = \
-    interleaved(DRIVER_FINGERS, DRIVER_L, DRIVER_Y, DRIVER_W)
+    common_centroid(DRIVER_FINGERS, DRIVER_L, DRIVER_Y, DRIVER_W, NSDM, PSDM)
+SA_X = driver_outer + 0.26      # sa and sb verticals on met1, just outside the row
 
-# da comb under the row, db comb over it, each with its contact at the
-# mirrored x, so the row is its own image turned half a turn
-bar_a_left = da_gates[0] - DRIVER_L / 2
-bar_a_right = da_gates[-1] + DRIVER_L / 2
-bar_b_left = db_gates[0] - DRIVER_L / 2
-bar_b_right = db_gates[-1] + DRIVER_L / 2
-box(POLY, bar_a_left, BAR_A_Y - 0.165, bar_a_right, BAR_A_Y + 0.165)
-box(POLY, bar_b_left, BAR_B_Y - 0.165, bar_b_right, BAR_B_Y + 0.165)
+# da and db cross the row on met2 at -DA_X and +DA_X, over the field between
+# the inner islands and their taps, where no li1 lies under them
+driver_island = island_centres(DRIVER_FINGERS, DRIVER_L)[1]
+DA_X = driver_sources[DRIVER_FINGERS // 2] + (driver_island + GAP) / 2
+
+# da comb under the row and db comb over it, mirror images about its middle,
+# both across the whole row and no wider than a finger but at the contacts
+comb_edge = max(da_gates[-1], db_gates[-1]) + DRIVER_L / 2
+for y in (BAR_A_Y, BAR_B_Y):
+    box(POLY, -comb_edge, y - DRIVER_L / 2, comb_edge, y + DRIVER_L / 2)
 for x in da_gates:
     box(POLY, x - DRIVER_L / 2, BAR_A_Y, x + DRIVER_L / 2, driver_top + ENDCAP)
 for x in db_gates:
     box(POLY, x - DRIVER_L / 2, DRIVER_Y - ENDCAP, x + DRIVER_L / 2, BAR_B_Y)
-poly_contact(-DA_X, BAR_A_Y)
-poly_contact(DA_X, BAR_B_Y)
-metal_contact(-DA_X, BAR_A_Y)
-metal_contact(DA_X, BAR_B_Y)
-via(-DA_X, BAR_A_Y)
-via(DA_X, BAR_B_Y)
+for x, y in ((-DA_X, BAR_A_Y), (DA_X, BAR_B_Y)):
+    poly_contact(x, y)
+    metal_contact(x, y)
+    via(x, y)
 label(LI1, "da", -DA_X, BAR_A_Y)
 label(LI1, "db", DA_X, BAR_B_Y)
 
 # sources to the foot bars on both sides, across both combs
-tap_strip(TOP_PTAP_Y, -4.0, 4.0, PSDM)
+tap_strip(TOP_PTAP_Y, -5.0, 5.0, PSDM)
 for x in driver_sources:
     box(LI1, x - CUT / 2, FOOT_BAR_A_Y - CUT / 2, x + CUT / 2, FOOT_BAR_B_Y + CUT / 2)
 for y in (FOOT_BAR_A_Y, FOOT_BAR_B_Y):
     box(LI1, driver_sources[0] - CUT / 2, y - CUT / 2, driver_sources[-1] + CUT / 2, y + CUT / 2)
 label(LI1, "foot", driver_sources[0], FOOT_BAR_B_Y)
 
-# sa and sb tracks over the row, at equal distances from its middle
+# sa and sb tracks over the row, at equal distances from its middle, each
+# from its vertical outside one end of the row to the last drain at the
+# other, so that both cross four drains of the other net
 for x in sa_drains:
     metal_contact(x, SA_TRACK)
 for x in sb_drains:
     metal_contact(x, SB_TRACK)
-line(MET1, sa_drains[0], SA_TRACK, sa_drains[-1], SA_TRACK)
-line(MET1, sb_drains[0], SB_TRACK, sb_drains[-1], SB_TRACK)
+line(MET1, -SA_X, SA_TRACK, sa_drains[-1], SA_TRACK)
+line(MET1, sa_drains[0], SB_TRACK, SA_X, SB_TRACK)
 label(MET1, "sa", sa_drains[0], SA_TRACK)
 label(MET1, "sb", sb_drains[-1], SB_TRACK)
 
 # dummies on vss, gate contact below
 for side in (-1, 1):
     gate_x = side * (driver_outer + GAP + END + DRIVER_L / 2)
-    left, right = dummy(gate_x, DRIVER_L, DRIVER_Y, DRIVER_W)
+    left, right = dummy(gate_x, DRIVER_L, DRIVER_Y, DRIVER_W, NSDM)
     box(POLY, gate_x - DRIVER_L / 2, BAR_A_Y, gate_x + DRIVER_L / 2, driver_top + ENDCAP)
     poly_contact(gate_x, BAR_A_Y)
     box(LI1, left + END / 2 - CUT / 2, TAP_HEIGHT / 2, right - END / 2 + CUT / 2, TOP_PTAP_Y + TAP_HEIGHT / 2)
 driver_edge = driver_outer + GAP + 2 * END + DRIVER_L
-box(NSDM, -driver_edge - IMPLANT, DRIVER_Y - IMPLANT, driver_edge + IMPLANT, driver_top + IMPLANT)
 box(LVTN, -driver_edge - LVT_OVER, DRIVER_Y - LVT_OVER, driver_edge + LVT_OVER, driver_top + LVT_OVER)
 
 # -----------------------------------------------------------------------------
@@ -400,15 +461,12 @@ def half(side, node, other, output):
 
     # source line to its driver, both the same length and both passing the
     # ends of both combs
-    drain_end = sa_drains[0] if s < 0 else sb_drains[-1]
-    line(MET1, drain_end, BAR_A_Y - 0.05, drain_end, SA_LEVEL)
-    line(MET1, drain_end, SA_LEVEL, inner_n, SA_LEVEL)
+    line(MET1, s * SA_X, BAR_A_Y - 0.05, s * SA_X, SA_LEVEL)
+    line(MET1, s * SA_X, SA_LEVEL, inner_n, SA_LEVEL)
 
     # local substrate tap to the tap over the drivers
-    tap_link = s * 3.35
-    metal_contact(tap_link, LATCH_N_Y + 0.21)
-    metal_contact(tap_link, TOP_PTAP_Y + TAP_HEIGHT / 2)
-    line(MET1, tap_link, TOP_PTAP_Y + TAP_HEIGHT / 2, tap_link, LATCH_N_Y + 0.21)
+    tap_link = s * TAP_LINK_X
+    box(LI1, tap_link - CUT / 2, TOP_PTAP_Y + 0.1, tap_link + CUT / 2, LATCH_N_Y + 0.21 + CUT / 2)
 
 
 CROSS_X = 0.3
@@ -473,8 +531,10 @@ box(TAP, clock_tap - TAP_HEIGHT / 2, LATCH_N_Y, clock_tap + TAP_HEIGHT / 2, LATC
 square(LICON, clock_tap, LATCH_N_Y + 0.21, CUT)
 implant(PSDM, clock_tap - TAP_HEIGHT / 2, LATCH_N_Y, clock_tap + TAP_HEIGHT / 2, LATCH_N_Y + 0.42)
 box(LI1, clock_n[1], LATCH_N_Y + 0.21 - CUT / 2, clock_tap + CUT / 2 + 0.08, LATCH_N_Y + 0.21 + CUT / 2)
-metal_contact(clock_tap, LATCH_N_Y + 0.21)
-line(MET1, 3.35, LATCH_N_Y + 0.21, clock_tap, LATCH_N_Y + 0.21)
+
+# clock tap down to the p-tap on li1, since met1 there would cross sb
+box(LI1, clock_tap - CUT / 2, TOP_PTAP_Y + 0.1, clock_tap + CUT / 2, LATCH_N_Y + 0.21)
+tap_strip(TOP_PTAP_Y, 5.0, clock_tap + 0.25, PSDM)
 
 # -----------------------------------------------------------------------------
 # Footer of the drivers, on the centre line under the lower p-tap
@@ -494,12 +554,14 @@ for y in (foot_source_y, foot_drain_y):
 box(LI1, -0.415, foot_source_y - CUT / 2, 0.415, TAP_HEIGHT / 2)
 box(LI1, -0.415, foot_drain_y - CUT / 2, 0.415, foot_drain_y + CUT / 2)
 
-# drain up to the lower foot bar on met2
+# drain up to both foot bars on met2, across the row so that sa and sb pass
+# it alike
 metal_contact(0.0, foot_drain_y)
 via(0.0, foot_drain_y)
-via(0.0, FOOT_BAR_A_Y)
-metal_contact(0.0, FOOT_BAR_A_Y)
-line(MET2, 0.0, foot_drain_y, 0.0, FOOT_BAR_A_Y)
+for y in (FOOT_BAR_A_Y, FOOT_BAR_B_Y):
+    via(0.0, y)
+    metal_contact(0.0, y)
+line(MET2, 0.0, foot_drain_y, 0.0, FOOT_BAR_B_Y)
 
 # clk down both edges on met2, and under the footer on met1
 for side in (-1, 1):
@@ -517,18 +579,22 @@ line(MET1, -clock_contact, CLK_FOOT_Y, clock_contact, CLK_FOOT_Y)
 tap_strip(NTAP_Y, -5.0, 5.9, NSDM)
 
 # tail across the centre line, gate along x so that it is its own mirror
-tail_top = TAIL_Y + 2 * END + TAIL_L
-box(DIFF, -TAIL_W / 2, TAIL_Y, TAIL_W / 2, tail_top)
+box(DIFF, -TAIL_W / 2, TAIL_Y, TAIL_W / 2, TAIL_TOP)
 box(POLY, -TAIL_W / 2 - ENDCAP, TAIL_Y + END, TAIL_W / 2 + ENDCAP, TAIL_Y + END + TAIL_L)
-box(LVTN, -TAIL_W / 2 - LVT_OVER, TAIL_Y - LVT_OVER, TAIL_W / 2 + LVT_OVER, tail_top + LVT_OVER)
-for y in (TAIL_Y + END / 2, tail_top - END / 2):
-    for x in (-0.21, 0.21):
-        square(LICON, x, y, CUT)
-box(LI1, -0.375, NTAP_Y + 0.2, 0.375, TAIL_Y + END / 2 + CUT / 2)
-box(LI1, -0.375, tail_top - END / 2 - CUT / 2, 0.375, TAIL_LEVEL + CUT / 2)
+box(LVTN, -TAIL_W / 2 - LVT_OVER, TAIL_Y - LVT_OVER, TAIL_W / 2 + LVT_OVER, TAIL_TOP + LVT_OVER)
+implant(PSDM, -TAIL_W / 2, TAIL_Y, TAIL_W / 2, TAIL_TOP)
+tail_contacts = max(1, int((TAIL_W - 0.34) / 0.42 + 1e-6) + 1)
+tail_pitch = 0.0 if tail_contacts == 1 else (TAIL_W - 0.42) / (tail_contacts - 1)
+tail_drain_y = TAIL_TOP - END / 2
+for y in (TAIL_Y + END / 2, tail_drain_y):
+    for k in range(tail_contacts):
+        square(LICON, -(tail_contacts - 1) * tail_pitch / 2 + k * tail_pitch, y, CUT)
+    box(LI1, -TAIL_W / 2 + 0.045, y - CUT / 2, TAIL_W / 2 - 0.045, y + CUT / 2)
+box(LI1, -CUT / 2, NTAP_Y + 0.2, CUT / 2, TAIL_Y + END / 2)
+
 # clkb rises on met2 at both edges and crosses on met1 over the well tap,
-# clear of the node lines and far under the da and db tracks
-tail_contact_x = 0.75
+# clear of the node lines and the clk lines
+tail_contact_x = TAIL_W / 2 + 0.33
 tail_gate_y = TAIL_Y + END + TAIL_L / 2
 clkb_rise_x = 4.35
 clkb_cross_y = NTAP_Y + TAP_HEIGHT / 2
@@ -536,90 +602,84 @@ box(POLY, -tail_contact_x - 0.135, tail_gate_y - 0.165, tail_contact_x + 0.135, 
 for side in (-1, 1):
     poly_contact(side * tail_contact_x, tail_gate_y)
     metal_contact(side * tail_contact_x, tail_gate_y)
-    via(side * clkb_rise_x, CLKB_LEVEL)
     via(side * clkb_rise_x, clkb_cross_y)
     line(MET2, side * clkb_rise_x, CLKB_LEVEL, side * clkb_rise_x, clkb_cross_y)
     line(MET1, side * tail_contact_x, clkb_cross_y, side * tail_contact_x, tail_gate_y)
 line(MET1, -clkb_rise_x, clkb_cross_y, clkb_rise_x, clkb_cross_y)
 
-# The driver row is its own image turned half a turn, da for db, so the
-# clkb line over it gets an image under it as well.
+# The combs are mirror images about the middle of the driver row, so the
+# clkb line over the row gets an image under it as well.
 clkb_image_y = 2 * (DRIVER_Y + DRIVER_W / 2) - CLKB_LEVEL
 for side in (-1, 1):
     via(side * clkb_rise_x, clkb_image_y)
     line(MET2, side * clkb_rise_x, clkb_image_y, side * clkb_rise_x, CLKB_LEVEL)
 line(MET1, -clkb_rise_x, clkb_image_y, clkb_rise_x, clkb_image_y)
 
-# pair, ABAB with the A drains (da) at the left end of each island
+# pair, A B B A with inp outside and inn inside
 pair_top = PAIR_Y + PAIR_W
 da_drains, db_drains, tail_sources, inp_gates, inn_gates, pair_outer = \
-    interleaved(PAIR_FINGERS, PAIR_L, PAIR_Y, PAIR_W)
+    common_centroid(PAIR_FINGERS, PAIR_L, PAIR_Y, PAIR_W, PSDM, NSDM)
+dummy_x = pair_outer + GAP + END + PAIR_L / 2
+pair_edge = pair_outer + GAP + 2 * END + PAIR_L
+box(LVTN, -pair_edge - LVT_OVER, PAIR_Y - LVT_OVER, pair_edge + LVT_OVER, pair_top + LVT_OVER)
+
+# Drains under the row: db is P and da is Q. The left da drain and the right
+# db drain reach past the near track to the far one on li1.
+track_end = da_drains[-1]
+crossed_tracks(NEAR_DRAIN_TRACK, FAR_DRAIN_TRACK, track_end, track_end)
+for x in da_drains + db_drains:
+    far = (x < 0) == (x in da_drains)
+    y = FAR_DRAIN_TRACK if far else NEAR_DRAIN_TRACK
+    box(LI1, x - CUT / 2, y - 0.165, x + CUT / 2, PAIR_Y + 0.2)
+    metal_contact(x, y)
+
+# Gates over the row: inn is P with its port at the left end, inp is Q with
+# its port at the right end. The left inp gate and the right inn gate reach
+# past the near track to the far one. Taken this way round, the bridge and
+# the hop offset most of the extra load of the outer inp gates against the
+# inner inn gates.
+gate_track_end = inp_gates[-1]
+crossed_tracks(NEAR_GATE_TRACK, FAR_GATE_TRACK, gate_track_end, gate_track_end)
+label(MET1, "inn", -gate_track_end, NEAR_GATE_TRACK)
+label(MET1, "inp", gate_track_end, NEAR_GATE_TRACK)
 for x in inp_gates + inn_gates:
-    box(POLY, x - PAIR_L / 2, PAIR_Y - ENDCAP, x + PAIR_L / 2, INP_TRACK + 0.165)
-    square(LICON, x, INP_TRACK, CUT)
-    square(NPC, x, INP_TRACK, CUT + 0.2)
-    box(LI1, x - CUT / 2, INP_TRACK - CUT / 2 - 0.08, x + CUT / 2, INP_TRACK + CUT / 2 + 0.08)
+    far = (x > 0) == (x in inn_gates)
+    y = FAR_GATE_TRACK if far else NEAR_GATE_TRACK
+    box(POLY, x - PAIR_L / 2, PAIR_Y - ENDCAP, x + PAIR_L / 2, y + 0.165)
+    gate_contact(x, y)
+    metal_contact(x, y)
 
-# inp on the lower track, inn on the upper, both leaving at the top edge
-for x in inp_gates:
-    metal_contact(x, INP_TRACK)
-for x in inn_gates:
-    box(LI1, x - CUT / 2, INP_TRACK, x + CUT / 2, INN_TRACK + CUT / 2 + 0.08)
-    metal_contact(x, INN_TRACK)
-line(MET1, inp_gates[0], INP_TRACK, inp_gates[-1], INP_TRACK)
-line(MET1, inn_gates[0], INN_TRACK, inn_gates[-1], INN_TRACK)
-line(MET1, inp_gates[0], INP_TRACK, inp_gates[0], EDGE_TOP)
-line(MET1, inn_gates[-1], INN_TRACK, inn_gates[-1], EDGE_TOP)
-label(MET1, "inp", inp_gates[0], EDGE_TOP - 0.2)
-label(MET1, "inn", inn_gates[-1], EDGE_TOP - 0.2)
-
-# drains down to their tracks, the tail under both
-# every drain stub runs down to the lower track, so da and db have the same
-# li1 beside the tail line
-for x in da_drains:
-    box(LI1, x - CUT / 2, DB_TRACK - 0.165, x + CUT / 2, PAIR_Y + 0.2)
-    metal_contact(x, DA_TRACK)
-for x in db_drains:
-    box(LI1, x - CUT / 2, DB_TRACK - 0.165, x + CUT / 2, PAIR_Y + 0.2)
-    metal_contact(x, DB_TRACK)
+# tail sources down on li1 to a bar at the tail drain, across both drain
+# tracks
+tail_x = tail_sources[-1]
+box(LI1, -tail_x - CUT / 2, tail_drain_y - CUT / 2, tail_x + CUT / 2, tail_drain_y + CUT / 2)
 for x in tail_sources:
-    box(LI1, x - CUT / 2, TAIL_LEVEL - CUT / 2, x + CUT / 2, PAIR_Y + 0.2)
-box(LI1, tail_sources[0] - CUT / 2, TAIL_LEVEL - CUT / 2, tail_sources[-1] + CUT / 2, TAIL_LEVEL + CUT / 2)
-label(LI1, "tail", 0.0, TAIL_LEVEL)
-line(MET1, da_drains[0], DA_TRACK, da_drains[-1], DA_TRACK)
-line(MET1, db_drains[0], DB_TRACK, db_drains[-1], DB_TRACK)
+    box(LI1, x - CUT / 2, tail_drain_y, x + CUT / 2, PAIR_Y + 0.2)
+label(LI1, "tail", 0.0, tail_drain_y)
 
-# da and db down to the drivers on met2, equal lengths
-via(-DA_X, DA_TRACK)
-via(DA_X, DB_TRACK)
-line(MET2, -DA_X, BAR_A_Y, -DA_X, DA_TRACK)
-line(MET2, DA_X, BAR_A_Y, DA_X, DA_TRACK)
+# da and db up from the drivers on met2 to the far drain track
+for side in (-1, 1):
+    line(MET2, side * DA_X, BAR_A_Y, side * DA_X, FAR_DRAIN_TRACK)
+    via(side * DA_X, FAR_DRAIN_TRACK)
 
 # dummies on vdd, up to the top tap
 for side in (-1, 1):
-    gate_x = side * (pair_outer + GAP + END + PAIR_L / 2)
-    left, right = dummy(gate_x, PAIR_L, PAIR_Y, PAIR_W)
-    box(POLY, gate_x - PAIR_L / 2, PAIR_Y - ENDCAP, gate_x + PAIR_L / 2, INP_TRACK + 0.165)
-    square(LICON, gate_x, INP_TRACK, CUT)
-    square(NPC, gate_x, INP_TRACK, CUT + 0.2)
+    gate_x = side * dummy_x
+    left, right = dummy(gate_x, PAIR_L, PAIR_Y, PAIR_W, PSDM)
+    box(POLY, gate_x - PAIR_L / 2, PAIR_Y - ENDCAP, gate_x + PAIR_L / 2, NEAR_GATE_TRACK + 0.165)
+    gate_contact(gate_x, NEAR_GATE_TRACK)
     box(LI1, left + END / 2 - CUT / 2, PAIR_Y + 0.1, right - END / 2 + CUT / 2, TOP_TAP_Y + 0.1)
-pair_edge = pair_outer + GAP + 2 * END + PAIR_L
-box(LVTN, -pair_edge - LVT_OVER, PAIR_Y - LVT_OVER, pair_edge + LVT_OVER, pair_top + LVT_OVER)
-box(PSDM, -pair_edge - IMPLANT, PAIR_Y - IMPLANT, pair_edge + IMPLANT, pair_top + IMPLANT)
-implant(PSDM, -TAIL_W / 2, TAIL_Y, TAIL_W / 2, tail_top)
 
 tap_strip(TOP_TAP_Y, -5.0, 5.0, NSDM)
 
-# the two well taps joined on met1 at both edges
+# well tap of the latch up to the dummies of the pair on li1
 for side in (-1, 1):
-    x = side * 4.80
-    metal_contact(x, NTAP_Y + TAP_HEIGHT / 2)
-    metal_contact(x, TOP_TAP_Y + TAP_HEIGHT / 2)
-    line(MET1, x, NTAP_Y + TAP_HEIGHT / 2, x, TOP_TAP_Y + TAP_HEIGHT / 2)
+    box(LI1, side * dummy_x - CUT / 2, NTAP_Y + 0.1, side * dummy_x + CUT / 2, PAIR_Y + 0.2)
 label(LI1, "vdd", 3.5, TOP_TAP_Y + TAP_HEIGHT / 2)
 label(LI1, "vss", 3.0, TAP_HEIGHT / 2)
 
-box(NWELL, -5.2, LATCH_P_Y - WELL, 6.1, TOP_TAP_Y + TAP_HEIGHT + WELL)
+box(NWELL, -5.4, LATCH_P_Y - WELL, 6.1, NTAP_Y + TAP_HEIGHT + WELL)
+box(NWELL, -5.4, NTAP_Y, 5.4, TOP_TAP_Y + TAP_HEIGHT + WELL)
 
 # -----------------------------------------------------------------------------
 # Implants

@@ -50,7 +50,7 @@ xrstb db   clkb vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0
 * conduct at a lower da. At 3.5 by 0.5 um the shift sigma at fast was
 * 4.9 mV. The gate is most of the integrating capacitance and sets the
 * decision time at 0.35 V and slow, so the area stays near what it was.
-* Each is drawn as four fingers interleaved with its partner's.
+* Each is drawn as four fingers in common centroid with its partner's.
 xdrva1 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
 xdrva2 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
 xdrva3 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
