@@ -301,9 +301,9 @@ Block          Size (µm)        Area (µm²)   Instances   Core (µm²)
 dac_array      124.60 x 104.65  13,039       2           26,078
 sample_switch  1.43 x 2.87      4.1          2           8.2
 dac_driver     1.97 x 1.91      3.8          14          52.7
-comparator     12.21 x 23.11    282.1        1           282.1
+comparator     12.25 x 21.76    266.5        1           266.5
 level_shifter  13.05 x 4.13     54.0         1           54.0
-sum                                                      26,476
+sum                                                      26,460
 =============  ===============  ===========  ==========  ===========
 
 The DAC array places its 23 units of 300 fF common-centroid inside a ring of
@@ -314,13 +314,16 @@ against 64 to 1 is 0.045 to 0.057 LSB over the corners (dac_ratios, CI run of
 
 The comparator is drawn as mirror halves about its centre line. Each input
 device is two fingers of 2.5 by 1 µm and each driver four fingers of 3.05 by
-0.15 µm, interleaved with the other side's and closed by shorted dummies. The
-routes of da and db, sa and sb and xa and xb are mirror images, and the
-clock lines have mirror stubs so that both halves see the same coupling.
-Its systematic offset on the extracted netlist is 0.34 mV at tt, 0.24 mV at
-slow and 0.36 mV at fast (systematic_offset, at most 0.547 mV, CI run of
-2026-12-25). Magic extracts each finger as its own device, so each
-finger draws its own mismatch in the offset runs.
+0.15 µm, in common-centroid rows that read A B B A and A B B A A B B A,
+with a tap between neighbouring islands and shorted dummies at both ends.
+da and db run under the pair and inp and inn over it on near and far tracks
+that swap nets at the centre line, so each net of a pair is the other's
+mirror image. The routes of sa and sb and of xa and xb are mirror images,
+and the clock lines have mirror stubs so that both halves see the same
+coupling. Its systematic offset on the extracted netlist is 0.30 mV at tt,
+0.19 mV at slow and 0.30 mV at fast (systematic_offset, at most 0.547 mV,
+``signoff run signoff/comparator.toml``). Magic extracts each finger as its
+own device, so each finger draws its own mismatch in the offset runs.
 
 .. image:: img/comparator.png
    :width: 35 %

@@ -269,6 +269,66 @@ Decision time at slow under mismatch
    step after a bracket end did not raise dec at all, so no time was
    printed. The decision_time row judges the nominal devices. Not mended.
 
+Input pair and drivers interleaved rather than common-centroid
+   The pair and the drivers were drawn A B A B. Each island held an A gate,
+   the shared source and a B gate, so the inp gates centred 1.33 µm from the
+   inn gates and the driver gates 0.48 µm apart, and in every island the
+   current of A ran one way and that of B the other. The kit's mismatch model
+   has no gradient term, so no simulation showed the fault. inp and inn also
+   left on tracks at different heights. Fix: the islands alternate A B and
+   B A, so the pair reads A B B A and the drivers A B B A A B B A, with both
+   centroids on the centre line and half the fingers of each device carrying
+   current each way. Under the pair, da and db run on a near and a far track
+   that swap nets at the centre line, and inp and inn do the same over it, so
+   each net is the other's mirror image there, with two vias each. The cell
+   is now 12.25 by 21.76 µm (266.5 µm², from 282.1 µm²).
+
+Drains at the row ends of the common-centroid rows
+   Both ends of an A B B A row are A drains, and in the first redraw only
+   they faced the dummies. da held 0.25 fF more than db and sa 0.34 fF more
+   than sb, and the trip point moved by about 1 mV (comp_trip, extracted
+   layout). In schematic runs 1 fF more on da alone moved it by about 4 mV,
+   and 1 fF on sa by 1 to 2 mV. Fix: a tap between neighbouring islands gives
+   every drain a supply neighbour at the distance of the dummy. The taps
+   widened the driver row by 1.7 µm.
+
+Decision time at slow after the redraw
+   The first redraw mirrored the pair region about the middle of the row.
+   Its da and db met2 lines crossed both input tracks, and da and db each
+   held about 1.6 fF more wiring than before. The decision at slow took
+   759 to 779 ns against the 740 ns line (comp_offset, extracted layout).
+   Each fF on da and db costs about 32 ns there, while 1 fF on sa, sb, tail,
+   foot or clkb to ground costs under 1.5 ns (schematic runs with added
+   capacitors). Moving the clkb risers beside the clk lines added 1.2 fF
+   between clk and clkb, which the clock inverter sees multiplied, and about
+   10 ns. Fix: the crossed tracks under and over the row, da and db crossing
+   the driver row over bare field between an inner island and its tap, combs
+   no wider than a finger, and the clkb risers back at 4.35 µm. The decision
+   at slow takes 720.3 ns on nominal devices, against 701.2 ns before.
+
+   The extracted wiring capacitances of inp and inn before and after the
+   redraw (``signoff extract signoff/comparator.toml``, extracted layout) are
+   listed below in fF. Couplings to clk, clkb, xa and xb are under 0.005 fF.
+
+   ============  ========  ========  ========  ========
+   Net           inp       inn       inp       inn
+                 before    before    after     after
+   ============  ========  ========  ========  ========
+   vdd           0.713     0.828     0.842     0.812
+   vss           0.072     0.140     0.167     0.186
+   tail          0.187     0.182     0.184     0.202
+   own drain     0.256     0.212     0.279     0.278
+   other drain   0.047     0.039     0.066     0.050
+   inn to inp    0.412               0.730
+   total         1.691     1.818     2.270     2.265
+   ============  ========  ========  ========  ========
+
+   The systematic offset of the redrawn cell is 0.30 mV at tt, 0.19 mV at
+   slow and 0.30 mV at fast, against 0.34, 0.24 and 0.36 mV before
+   (systematic_offset, at most 0.547 mV, ``signoff run
+   signoff/comparator.toml``, extracted layout). The total wiring of da and
+   of db agrees to 0.009 fF, and that of sa and sb to 0.045 fF.
+
 4 Real-number model
 -------------------
 

@@ -63,7 +63,7 @@ listed in `signoff/pending` with the reason.
 | largest plate restored to 0.25 LSB (driver_restore) | at most 2000 ns | 712 ns (tt), 1618 ns (slow), 422 ns (fast) | tt, slow, fast | driver_restore, signoff/dac_driver.toml |
 | level shifter delay (shifter_delay, held_state) | at most 100 ns; held | 8.7 ns (tt), 16.4 ns (slow), 6.5 ns (fast); held at every corner | tt, slow, fast | shifter_delay, signoff/level_shifter.toml |
 | DRC (Magic and KLayout) and LVS (netgen) of every drawn block | clean | no violation, every block matches | none | `make layout` |
-| drawn area: array 13,039, switch 4.1, driver 3.8, comparator 282.1, level shifter 54.0 µm² | none | 26,476 µm² in the core (two arrays, two switches, 14 drivers) | none | layout/areas.py, `make layout` |
+| drawn area: array 13,039, switch 4.1, driver 3.8, comparator 266.5, level shifter 54.0 µm² | none | 26,460 µm² in the core (two arrays, two switches, 14 drivers) | none | layout/areas.py, `make layout` |
 
 On transistors the mid-scale sweep (37 inputs from -4.5 to +4.5 LSB in
 quarter-LSB steps, `make sweep`) misses no code in three mismatch draws at
