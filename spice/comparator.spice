@@ -35,6 +35,7 @@ xrstb db   clkb vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0
 * ----------------------------------------------------------------------------
 * lvt at a W/L of 81, so that they conduct while the pair is still
 * saturated near 0 V common mode; their gates set the decision time at slow.
+* Drawn as four fingers a side in common centroid.
 xdrva1 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
 xdrva2 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
 xdrva3 sa   da   foot vss sky130_fd_pr__nfet_01v8_lvt w=3.05 l=0.15 ad=0.8845 as=0.50325 pd=6.68 ps=3.38
