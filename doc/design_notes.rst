@@ -279,13 +279,16 @@ Kick on the floating top plates at the last decision
    showed the top-plate difference moving by up to 0.72 LSB at fast, 0.43
    LSB at tt and 0.15 LSB at slow at last decisions taken with 0.25 LSB.
    Restore devices of 2.2, 4.4 and 8.8 µm (schematic drivers, fast) gave
-   0.30, 0.09 and 0.12 LSB. The review's copies had also shown 0.05 LSB
-   with 10 pF on every bottom plate and 0.21 LSB with a 0.42 by 4 µm tail,
-   which costs decision time at slow. Fix: restore devices of 4.4 µm,
-   4.9 kOhm at tt against a fallen plate's 2.3 kOhm. Each driver gains
-   about 12 fF of gate, about 14 nW of drive from vdig at tt, and its cell
-   grows from 3.8 to 11.3 µm². The kick is now at most 0.104 LSB at fast,
-   0.055 LSB at tt and 0.027 LSB at slow (comp_kick, extracted, before the
+   0.30, 0.09 and 0.12 LSB, the last with the opposite sign, since the up
+   plates were then held harder than the fallen ones. The review's copies
+   had also shown 0.05 LSB with 10 pF on every bottom plate and 0.21 LSB
+   with a 0.42 by 4 µm tail, which costs decision time at slow. Fix:
+   restore devices of 6 µm, about 3.6 kOhm at tt against a fallen plate's
+   2.3 kOhm. Each driver gains about 17 fF of gate, the drive from vdig
+   rises by 8 nW at tt (adc_dc), and the driver cell grows from 3.8 to
+   14.5 µm². The kick is now at most 0.068 LSB at fast (4.4 µm on the
+   redrawn comparator gave 0.0996 LSB), 0.055 LSB at tt and 0.027 LSB at
+   slow (comp_kick, extracted, the last two with 4.4 µm devices before the
    comparator's redraw), with every decision right. The tail was left as it
    is, because a stronger one had raised the offset shift at fast and a
    weaker one costs decision time at slow.
@@ -365,8 +368,10 @@ Power row raised by the wider restore devices
    through the 4 µm load, and while q crosses the middle of its swing the
    buffer conducts across vdig. With the buffer's pull-up at the minimum
    0.42 µm in place of 0.84 µm the level shifter drew 21.8 nW in place of
-   23.4 nW, and the row reads 144.7 nW. The shifter's delay is 16.1 ns at
+   23.4 nW, and the row read 144.7 nW. The shifter's delay is 16.1 ns at
    slow (16.4 ns before) and the decision at slow 700.9 ns (comp_offset).
+   With the final 6 µm restore devices and the redrawn comparator the row
+   reads 145.4 nW (reference 87.4 nW).
    Latch PMOS of 1 by 0.7 µm, the mend of the previous note, saved only
    0.24 nW at typical and cost 11.5 ns at slow, so they were not taken.
 

@@ -30,7 +30,7 @@ LVTN = (125, 44)
 # Both gates share their drain edge at x = 0, so one li1 line joins the
 # drains, and the sources, taps and gate contact all sit to the left.
 NMOS_W, NMOS_L = 0.42, 0.15
-PMOS_W, PMOS_L = 4.4, 0.35
+PMOS_W, PMOS_L = 6.0, 0.35
 END = 0.29           # diffusion past the gate, as ad and as assume
 CONTACT = 0.17
 GATE_GAP = 0.055     # licon to gate
