@@ -458,6 +458,50 @@ Decision time at slow after the redraw
    signoff/comparator.toml``, extracted layout). The total wiring of da and
    of db agrees to 0.009 fF, and that of sa and sb to 0.045 fF.
 
+Clock couplings heavier on one half of the latch
+   After the common-centroid redraw the clock nets coupled more into one
+   half of the latch than into the other, so each clock edge set the latch
+   off balance before any signal arrived. The clock inverter on the B half
+   was not the cause, since a trial extraction without its diffusions moved
+   every pair by under 1 aF. The clkb line over the drivers, which also
+   carries the reset and equaliser gates, loaded the db comb more than its
+   image under the row loaded the da comb, the image ran on met1 beside the
+   sb track, and the footer's clk line lies under the da comb only. Fix: open
+   met1 stubs of clkb under da and of clk under db, and the clkb line over
+   the latch taken 0.3 µm past the A half's reset and stopped short of the
+   equaliser on the B side. The cell keeps its size (266.5 µm²).
+
+   The couplings before and after the fix are listed below in aF
+   (``signoff extract signoff/comparator.toml``, extracted layout). Column A
+   is xa, da, sa or outn, and column B its partner.
+
+   ===============  ========  ========  ========  ========
+   Coupling         A         B         A         B
+                    before    before    after     after
+   ===============  ========  ========  ========  ========
+   clk to xa, xb    272.0     289.9     274.3     293.9
+   clkb to xa, xb   73.0      77.1      73.1      73.2
+   clkb to da, db   528.5     547.2     545.1     545.1
+   clkb to sa, sb   457.9     478.9     480.2     479.4
+   clk to da, db    66.4      58.9      66.5      65.8
+   clk to sa, sb    14.7      14.4      14.7      14.4
+   clk to outputs   37.6      35.1      37.6      35.1
+   clkb to outputs  204.8     205.4     204.8     205.4
+   ===============  ========  ========  ========  ========
+
+   The systematic offset is now 0.19 mV at tt, 0.09 mV at slow and 0.09 mV
+   at fast, against 0.30, 0.19 and 0.30 mV before (systematic_offset,
+   ``signoff run signoff/comparator.toml``, extracted layout). The decision
+   at slow takes 719.3 ns (comp_offset, extracted layout).
+
+   The node crossing still gives xb about 20 aF more clk than xa, because xb
+   crosses on met1 over the li1 of xa. A clk stub over the B half's xa line
+   balanced that pair too and brought the systematic offset to 0.05 mV at
+   tt, but the slower polarity then took 721.4 ns at slow, because the
+   imbalance had favoured it. The same stub on both halves, which added the
+   load and kept the imbalance, took 718.5 ns. That stub is left out
+   (comp_offset and comp_trip on trial copies, extracted layout).
+
 4 Real-number model
 -------------------
 

@@ -470,6 +470,8 @@ def half(side, node, other, output):
 
 
 CROSS_X = 0.3
+CLKB_A_END = 2.5
+CLKB_B_START = 0.45
 half(-1, "xa", "xb", "outn")
 half(+1, "xb", "xa", "outp")
 
@@ -488,7 +490,12 @@ line(MET1, -CROSS_X, CROSS_LEVEL, -CROSS_X, INNER_LEVEL)
 device(0.0, 0.15, LATCH_N_Y, 0.42, NSDM, poly_bottom=CLKB_LEVEL, lvt=True)
 poly_contact(0.0, CLKB_LEVEL)
 metal_contact(0.0, CLKB_LEVEL)
-line(MET1, -RESET_X, CLKB_LEVEL, RESET_X, CLKB_LEVEL)
+
+# The clkb line runs on past the A half's reset and stops short of the B
+# half's side of the equaliser, since the sa vertical and the node crossing
+# otherwise see more clkb on sb and xb. Both parts meet on met2.
+line(MET1, -CLKB_A_END, CLKB_LEVEL, 0.03, CLKB_LEVEL)
+line(MET1, CLKB_B_START, CLKB_LEVEL, RESET_X, CLKB_LEVEL)
 label(MET1, "clkb", -0.6, CLKB_LEVEL)
 
 # -----------------------------------------------------------------------------
@@ -680,6 +687,20 @@ label(LI1, "vss", 3.0, TAP_HEIGHT / 2)
 
 box(NWELL, -5.4, LATCH_P_Y - WELL, 6.1, NTAP_Y + TAP_HEIGHT + WELL)
 box(NWELL, -5.4, NTAP_Y, 5.4, TOP_TAP_Y + TAP_HEIGHT + WELL)
+
+# -----------------------------------------------------------------------------
+# Clock stubs
+# -----------------------------------------------------------------------------
+# Open stubs on the lighter half, so that each clock edge couples the same
+# charge into da and db and into sa and sb. Their lengths were set on
+# Magic's extraction.
+#
+# The node crossing still gives xb about 20 aF more clk than xa. A clk stub
+# over the B half's xa line balanced it, but made the slower polarity 2.4 ns
+# slower at slow, since the imbalance had favoured that polarity.
+db_stub_x = DA_X - 0.03
+line(MET1, db_stub_x, CLK_LEVEL, db_stub_x, CLK_LEVEL + 0.3)    # clk under db
+line(MET1, -DA_X, CLKB_LEVEL, -DA_X, CLKB_LEVEL - 0.58)         # clkb under da
 
 # -----------------------------------------------------------------------------
 # Implants
