@@ -472,9 +472,10 @@ Clock couplings heavier on one half of the latch
    carries the reset and equaliser gates, loaded the db comb more than its
    image under the row loaded the da comb, the image ran on met1 beside the
    sb track, and the footer's clk line lies under the da comb only. Fix: open
-   met1 stubs of clkb under da and of clk under db, and the clkb line over
-   the latch taken 0.3 µm past the A half's reset and stopped short of the
-   equaliser on the B side. The cell keeps its size (266.5 µm²).
+   met1 stubs of clkb under da, of clk under db and of clk over the B half's
+   xa line, and the clkb line over the latch taken 0.3 µm past the A half's
+   reset and stopped short of the equaliser on the B side. The cell keeps
+   its size (266.5 µm²).
 
    The couplings before and after the fix are listed below in aF
    (``signoff extract signoff/comparator.toml``, extracted layout). Column A
@@ -484,28 +485,25 @@ Clock couplings heavier on one half of the latch
    Coupling         A         B         A         B
                     before    before    after     after
    ===============  ========  ========  ========  ========
-   clk to xa, xb    272.0     289.9     274.3     293.9
+   clk to xa, xb    272.0     289.9     303.7     303.9
    clkb to xa, xb   73.0      77.1      73.1      73.2
-   clkb to da, db   528.5     547.2     545.1     545.1
+   clkb to da, db   528.5     547.2     545.1     546.2
    clkb to sa, sb   457.9     478.9     480.2     479.4
-   clk to da, db    66.4      58.9      66.5      65.8
-   clk to sa, sb    14.7      14.4      14.7      14.4
-   clk to outputs   37.6      35.1      37.6      35.1
-   clkb to outputs  204.8     205.4     204.8     205.4
+   clk to da, db    66.4      58.9      67.3      67.8
+   clk to sa, sb    14.7      14.4      14.7      14.5
+   clk to outputs   37.6      35.1      37.8      35.5
+   clkb to outputs  204.8     205.4     204.9     205.4
    ===============  ========  ========  ========  ========
 
-   The systematic offset is now 0.19 mV at tt, 0.09 mV at slow and 0.09 mV
-   at fast, against 0.30, 0.19 and 0.30 mV before (systematic_offset,
-   ``signoff run signoff/comparator.toml``, extracted layout). The decision
-   at slow takes 719.3 ns (comp_offset, extracted layout).
-
-   The node crossing still gives xb about 20 aF more clk than xa, because xb
-   crosses on met1 over the li1 of xa. A clk stub over the B half's xa line
-   balanced that pair too and brought the systematic offset to 0.05 mV at
-   tt, but the slower polarity then took 721.4 ns at slow, because the
-   imbalance had favoured it. The same stub on both halves, which added the
-   load and kept the imbalance, took 718.5 ns. That stub is left out
-   (comp_offset and comp_trip on trial copies, extracted layout).
+   The last of them came from the node crossing, where xb crosses on met1
+   over the li1 of xa, and is taken back by a clk stub over the B half's xa
+   line. The systematic offset is now 0.049 mV at tt, 0.029 mV at slow and
+   0.068 mV at fast, against 0.30, 0.19 and 0.30 mV before
+   (systematic_offset, ``signoff run signoff/comparator.toml``, extracted
+   layout). The stub cost the slower polarity at slow about 2.4 ns (721.4
+   against 719.0 ns on a trial copy), because the imbalance had favoured it.
+   The same stub on both halves, which adds the load and keeps the
+   imbalance, took 718.5 ns, so the cost is the balance itself.
 
 4 Real-number model
 -------------------

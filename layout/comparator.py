@@ -692,15 +692,14 @@ box(NWELL, -5.4, NTAP_Y, 5.4, TOP_TAP_Y + TAP_HEIGHT + WELL)
 # Clock stubs
 # -----------------------------------------------------------------------------
 # Open stubs on the lighter half, so that each clock edge couples the same
-# charge into da and db and into sa and sb. Their lengths were set on
-# Magic's extraction.
-#
-# The node crossing still gives xb about 20 aF more clk than xa. A clk stub
-# over the B half's xa line balanced it, but made the slower polarity 2.4 ns
-# slower at slow, since the imbalance had favoured that polarity.
+# charge into xa and xb, da and db, and sa and sb. Their lengths were set on
+# Magic's extraction. The one over the B half's xa line takes back the
+# 20 aF of clk that the node crossing gives xb.
 db_stub_x = DA_X - 0.03
-line(MET1, db_stub_x, CLK_LEVEL, db_stub_x, CLK_LEVEL + 0.3)    # clk under db
+line(MET1, db_stub_x, CLK_LEVEL, db_stub_x, CLK_LEVEL + 0.2)    # clk under db
 line(MET1, -DA_X, CLKB_LEVEL, -DA_X, CLKB_LEVEL - 0.58)         # clkb under da
+line(MET1, 0.62, CLK_LEVEL, 0.62, INNER_LEVEL + 0.41)           # clk over xa
+line(MET1, 0.62, INNER_LEVEL + 0.41, 0.75, INNER_LEVEL + 0.41)
 
 # -----------------------------------------------------------------------------
 # Implants
