@@ -17,16 +17,20 @@ where a bench holds extracted blocks.
 1 Crossings
 -----------
 
-Run: ``make crossings JOBS=3`` of 2026-12-25 (10 min 8 s of wall time and
-28 min 53 s of CPU), on the design of the CI run. Each block's shortest bench
-runs at each crossing of crossings/crossings.toml with nominal devices. The
-slow corner is the locked one. The figures are signoff's own row lines;
-"missed" marks a row that the crossing breaks.
+Run: ``make crossings JOBS=4`` of 2026-12-25 (16 min 32 s of wall time and
+70 min 40 s of CPU), on the design with the 6 µm restore devices, the
+common-centroid comparator with balanced clock couplings and the minimum
+output pull-up of the level shifter. Each block's shortest bench, adc_dc's 16
+code centres and adc_mid run at each crossing of crossings/crossings.toml
+with nominal devices. The slow corner is the locked one. The figures are
+signoff's own row lines. "missed" marks a row that the crossing breaks.
 
 comp_noise is not among the benches: its row runs it at 70 C whatever the
 crossing, so the comparator is crossed with comp_offset (decision time) and
 comp_memory instead. adc_mid runs twice at each crossing, once as the
-crossing gives and once with vdd at 0.75 V.
+crossing gives and once with vdd at 0.75 V. signoff sim judges adc_dc's power
+row at every crossing it is given, but the specification sets power at
+typical only, so the power figures below are records.
 
 .. list-table::
    :header-rows: 1
@@ -49,54 +53,71 @@ crossing gives and once with vdd at 0.75 V.
      - tt, vdd 0.75 V, vdig 1.95 V, 27 C
      - tt, vdd 0.9 V, vdig 1.6 V, 27 C
    * - comp_offset decision_ns (decision_time, at most 740 ns)
-     - 701.2 ns
-     - 693.1 ns
-     - 25.09 ns
-     - 701.2 ns
-     - 15.34 ns
-     - 79.94 ns
-     - 32.15 ns
+     - 721.4 ns
+     - 713.6 ns
+     - 25.12 ns
+     - 721.4 ns
+     - 15.18 ns
+     - 81.47 ns
+     - 32.20 ns
    * - comp_memory memory_lsb (decision_memory, at most 0.1 LSB)
-     - 0.04152 LSB
-     - 0.04643 LSB
+     - 0.03973 LSB
+     - 0.04464 LSB
+     - 0.001786 LSB
+     - 0.03973 LSB
      - 0.0004464 LSB
-     - 0.04152 LSB
-     - 0 LSB
      - 0.001339 LSB
-     - 0.001339 LSB
+     - 0.0008929 LSB
    * - dac_step settle, ns (dac_settle, at most 1100 ns)
-     - 228.2 ns
-     - 228 ns
-     - 61.32 ns
-     - 180.4 ns
-     - 77.43 ns
-     - 101.3 ns
-     - 101.5 ns
+     - 17.65 ns
+     - 21.32 ns
+     - 11.91 ns
+     - 14.15 ns
+     - 15.15 ns
+     - 13.05 ns
+     - 16.37 ns
    * - hold_droop droop_lsb (hold_droop, at most 0.1 LSB)
-     - 0.0009534 LSB
-     - 0.0008905 LSB
-     - 0.001959 LSB
-     - 0.0005029 LSB
-     - 0.001623 LSB
-     - 0.0005274 LSB
-     - 0.0006636 LSB
+     - 0.0002706 LSB
+     - 0.0002670 LSB
+     - 0.001907 LSB
+     - 0.0002560 LSB
+     - 0.001534 LSB
+     - 0.0005224 LSB
+     - 0.0005330 LSB
+   * - adc_dc code_error_lsb of the 16 code centres (dc_codes, at most 1 LSB)
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+   * - adc_dc power_nw, a record (the power row holds at tt only)
+     - 139.6 nW
+     - 155.4 nW
+     - 195.0 nW
+     - 120.2 nW
+     - 250.8 nW (printed as missed)
+     - 146.0 nW
+     - 152.7 nW
    * - adc_mid mid_error_lsb, then at vdd 0.75 V (mid_codes and mid_codes_low_supply, at most 0)
      - 0 LSB, 0 LSB
      - 0 LSB, 0 LSB
      - 0 LSB, 0 LSB
      - 0 LSB, 0 LSB
-     - 1 LSB (missed), 0 LSB
+     - 0 LSB, 0 LSB
      - 0 LSB, 0 LSB
      - 0 LSB, 0 LSB
 
-At ff_passives_high (ff devices, 0.9 V, 70 C, resistors and MIM high) adc_mid
-converts its full-scale history input, the centre of code 255 (127.5 LSB), as
-code 254, so mid_codes reads 1 LSB there. Codes 127 and 128 themselves are
-exact, and at the same crossing with vdd at 0.75 V all four codes are exact.
-The gain error from the bit weights there is +0.081 LSB (dac_weights,
-``signoff sim crossings/crossings.toml``), so most of the error at the end
-of the range comes from elsewhere. Its cause is not found, it is not
-mended, and it stands in signoff/pending.
+Every code centre converts exactly at every crossing, and so do adc_mid's
+codes 127, 128 and its full-scale history inputs. At ff_passives_high (ff
+devices, 0.9 V, 70 C, resistors and MIM high) adc_dc had converted code
+centres 225, 236 and 253 one code low and adc_mid its full-scale input as
+254, because the comparator's kick moved the floating top plates during the
+last decision. The 6 µm restore devices mend it (design notes, "Kick on the
+floating top plates at the last decision"). The MSB step now settles in
+17.6 ns at slow against 228 ns before, since the up plates no longer hang on
+weak devices while the top plate steps.
 
 2 Corners
 ---------

@@ -390,3 +390,89 @@ drawn and simulated from its extraction.
        its full-scale history input as code 254 for 255 (mid_codes 1 LSB),
        not mended and listed in signoff/pending (Corners, crossings and
        mismatch, section 1).
+
+6 Review of the drawn converter
+-------------------------------
+
+The drawn converter, with every block simulated from its extraction, was
+reviewed with benches of the review's own on copies of the project. Each case
+below has the run or test that now covers it and its present result. Results
+are on the extracted core unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 10 22 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, present result
+   * - Kick turns the last decision at the top of the range
+     - At ff_passives_high adc_dc converted code centres 225, 236 and 253
+       one code low, and adc_mid its full-scale input as 254. When the tail
+       turned on, the pair's channel charge kicked both floating top plates.
+       The N side's up plates, held only by 0.55 µm restore devices, followed
+       the kick, so tn moved 0.5 LSB further than tp while the last decision
+       was taken.
+     - wrong codes inside the specification's ranges
+     - Restore devices of 6 µm, which hold an up plate about as hard as a
+       fallen one (design notes, "Kick on the floating top plates at the
+       last decision"). Rows of the project's own on comp_kick: kick_error
+       (at most 0.1 LSB) and kick_decisions (none wrong) at tt, slow and
+       fast. ``make crossings`` runs adc_dc at every crossing.
+     - KICK_RESULT
+   * - The comparator benches cannot see the kick
+     - comp_offset and comp_memory hold each input through 1 kOhm, so the
+       top plates never float and one side's plates never hang on weak
+       devices. decision_time, decision_memory and the offset rows are taken
+       without the kick.
+     - a failure mode outside every bench
+     - comp_kick drives the extracted comparator on the extracted arrays and
+       drivers from kit buffers, with the plates floating after the sample,
+       in the patterns of both range ends and mid-scale. It also times the
+       first decision of a conversion at 0.35 V with 0.1 LSB, as
+       decision_time is taken, in the row decision_time_in_place.
+       decision_memory is not taken in place.
+     - FIRST_RESULT
+   * - Input pair and drivers interleaved, not common centroid
+     - Each island held an A gate, the shared source and a B gate, so the
+       inp gates centred 1.33 µm from the inn gates (drivers 0.48 µm), and
+       within each island A's current ran one way and B's the other. inp and
+       inn left on tracks at different heights (0.713 against 0.828 fF to
+       vdd). The kit's mismatch model has no gradient term, so no
+       simulation showed it.
+     - offset from gradients that no run shows
+     - Pair A B B A and drivers A B B A A B B A, with both centroids on the
+       centre line, taps between islands, inp and inn and da and db on
+       crossed tracks of equal length and vias. A transient of comp_kick
+       then showed xa 3 mV below xb at each clock edge. The clock couplings
+       of the latch were 18 to 21 aF apart and are now balanced within
+       2.4 aF by open stubs (design notes, "Clock couplings heavier on one
+       half of the latch").
+     - inp and inn 2.270 and 2.265 fF of wiring in all. systematic_offset
+       0.049 mV (tt), 0.029 mV (slow), 0.068 mV (fast) against 0.547 mV
+       (``signoff run signoff/comparator.toml``), with the planted da detour
+       still caught. The decision at slow takes 721.4 ns (comp_offset,
+       ``signoff sim``) against 701.2 ns before.
+   * - Power by block unknown
+     - The power row gave one figure. The comparator drew three times as
+       much at ff_passives_high as at tt, with no known cause, and the
+       18 fF on dec was taken to be half of the level shifter's power.
+     - no power budget by block
+     - adc_dc prints each supply's power, and adc_idle, a copy that never
+       starts a conversion, gives the static part. ``make power`` tables
+       both at tt, slow, fast and ff_passives_high in the datasheet. The rise
+       at ff is the latch PMOS leaking with vdd across it after each
+       decision (design notes, "Comparator power at ff three times that at
+       typical"). dec's 18 fF is a fifth of the level shifter's power, and
+       about twice what a met2 route between the drawn blocks gives.
+     - POWER_RESULT
+   * - Bad input to ``make tt``
+     - ``make tt VIN=abc`` ended in an ngspice error, and ``make tt
+       VIN=2.5`` drove the N input to -0.9 V and printed code 255.
+     - the user's command misleads
+     - make tt checks VIN before it builds or simulates: a number of volts
+       from -0.7 to 0.7, or a one-line error that says what is accepted.
+     - tests/test_make_tt.py refuses abc and 2.5 with that line and no run,
+       and converts 0.31 as code 184.
