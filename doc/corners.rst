@@ -145,52 +145,64 @@ judged there only.
      - 9 clocks
      - 9 clocks
    * - analog, reference and level-shifter power (adc_dc)
-     - 145.6 nW (row, at most 250)
-     - 138.7 nW
-     - 252.3 nW
+     - 145.4 nW (row, at most 250)
+     - 139.6 nW
+     - 231.4 nW
    * - of which level shifter, shift_nw (adc_dc)
-     - 23.4 nW
-     - 17.8 nW
-     - 55.6 nW
+     - 21.8 nW
+     - 17.5 nW
+     - 32.8 nW
    * - drive of switches, comparator clock and plate drivers, drive_nw (adc_dc)
-     - 75.2 nW
-     - 58.1 nW
-     - 100.2 nW
+     - 83.7 nW
+     - 64.2 nW
+     - 110.8 nW
    * - lowest LSB node x_min_mv (adc_dc)
-     - -12.6 mV
-     - -11.8 mV
-     - -10.3 mV
+     - -9.6 mV
+     - -9.8 mV
+     - -6.8 mV
    * - codes 127 and 128 after full scale (adc_mid)
      - 0 LSB
      - 0 LSB
      - 0 LSB, and 0 LSB at 0.75 V
    * - MSB step settled to 0.25 LSB (dac_step; tt and fast by ``signoff sim``)
-     - 101.3 ns
-     - 228.2 ns (row, at most 1100)
-     - 61.3 ns
+     - 14.3 ns
+     - 17.6 ns (row, at most 1100)
+     - 11.9 ns
    * - worst DNL and gain error from nominal bit weights (dac_weights, ``signoff sim``)
-     - 0.111 LSB, -0.097 LSB
-     - 0.098 LSB, +0.004 LSB
-     - 0.129 LSB, -0.207 LSB
-   * - comparator decision at dec for 0.1 LSB (comp_offset)
-     - 52.4 ns
-     - 701.2 ns
-     - 15.3 ns
+     - 0.110 LSB, -0.121 LSB
+     - 0.097 LSB, -0.024 LSB
+     - 0.128 LSB, -0.234 LSB
+   * - comparator decision at dec for 0.1 LSB after an opposite decision (comp_offset)
+     - 53.1 ns
+     - 721.4 ns
+     - 15.2 ns
+   * - first decision of a conversion at dec for 0.1 LSB, in place (comp_kick)
+     - 59.4 ns
+     - 801.9 ns (decision_time_in_place, at most 740, open)
+     - 17.2 ns
+   * - top-plate move before the latch fires at last decisions of 0.25 LSB (comp_kick)
+     - 0.032 LSB
+     - 0.017 LSB
+     - 0.068 LSB (kick_error, at most 0.1)
+   * - decisions against their residue's sign, of 64 a corner (comp_kick)
+     - 0
+     - 0
+     - 0
    * - comparator memory (comp_memory)
-     - 0.0009 LSB
-     - 0.0415 LSB
+     - 0.0013 LSB
+     - 0.0397 LSB
      - 0.0004 LSB
    * - comparator noise at 70 C, estimate from .noise (comp_noise)
-     - 0.050 LSB rms
-     - 0.045 LSB rms
-     - 0.057 LSB rms
+     - 0.049 LSB rms
+     - 0.044 LSB rms
+     - 0.056 LSB rms
    * - comparator systematic offset (comp_trip, signoff/comparator.toml)
-     - 0.34 mV
-     - 0.24 mV
-     - 0.36 mV
+     - 0.049 mV
+     - 0.029 mV
+     - 0.068 mV
    * - top-plate droop difference over a conversion (hold_droop; tt and slow by ``signoff sim``)
      - 0.0005 LSB
-     - 0.0010 LSB
+     - 0.0003 LSB
      - 0.0020 LSB (row, at most 0.1)
 
 3 Mismatch
@@ -208,29 +220,29 @@ draw per device (per finger of a drawn transistor, per unit of the array).
      - Result
    * - share of runs with worst DNL at most 0.5 LSB (dac_weights at tt)
      - at least 0.95 (dnl_mismatch)
-     - 40 of 40; worst DNL 0.106 to 0.124 LSB; gain error -0.099 to
-       -0.095 LSB
+     - 40 of 40; worst DNL 0.106 to 0.125 LSB; gain error -0.123 to
+       -0.120 LSB
    * - share of runs with the trip point within 0.5 LSB of its value at
        0.35 V at every decision's common mode (comp_offset)
      - at least 0.95 at slow (offset_shift), at fast (offset_shift_fast)
        and at fast with 0.75 V (offset_shift_fast_low_supply)
-     - tt 40 of 40 (sigma 1.05 mV); slow 40 of 40 (0.50 mV); fast 39 of 40
-       (1.53 mV, worst -3.22 mV); fast with 0.75 V 30 of 40 (2.26 mV,
-       worst -4.53 mV), open
+     - tt 40 of 40 (sigma 1.25 mV); slow 40 of 40 (0.60 mV); fast 34 of 40
+       (1.94 mV, worst 4.28 mV), open; fast with 0.75 V 26 of 40 (2.90 mV,
+       worst 6.59 mV), open
    * - untrimmed offset sigma at 0.35 V (comp_offset)
      - at most 8 mV (offset_sigma, stretch)
-     - 6.25 mV (tt), 6.35 mV (slow), 6.11 mV (fast), 6.18 mV (fast,
+     - 7.17 mV (tt), 7.35 mV (slow), 6.92 mV (fast), 7.03 mV (fast,
        0.75 V)
    * - decision time at dec for 0.1 LSB over the draws (comp_offset)
      - at most 740 ns on nominal devices (decision_time)
-     - slow 615 to 815 ns, sigma 49 ns. A draw prints no time when the
+     - slow 642 to 812 ns, sigma 33 ns. A draw prints no time when the
        +0.1 LSB step after the bracket end does not raise dec: 2 of 40 at
-       tt, 1 of 40 at fast and 2 of 40 at fast with 0.75 V
+       tt
    * - model ENOB and missing codes (model_sine)
      - 7.3 bits in 21 of 40 at slow and 70 C (enob_mismatch); no missing
        code in 38 of 40 at fast (model_no_missing_fast)
-     - slow and 70 C: 7.798 to 7.904 bits, 40 of 40, no missing code;
-       fast: 7.784 to 7.878 bits, no missing code in 40 of 40
+     - slow and 70 C: 7.821 to 7.904 bits, 40 of 40, no missing code;
+       fast: 7.777 to 7.883 bits, no missing code in 40 of 40
    * - worst DNL over 40 draws at the planned MIM mismatch, 2.8 % over the
        square root of the area in µm² (measure/dnl_whatif.py on the nominal
        weights at tt, seed 2800)
@@ -247,7 +259,8 @@ model, which sign-off simulates.
 -----------------
 
 Run: ``make sweep`` of 2026-12-25 (6 min 28 s of wall time, 29 min 28 s of
-CPU). adc_sweep converts 37 inputs from -4.5 to +4.5 LSB in quarter-LSB
+CPU), on the design before the restore devices were widened and the
+comparator was redrawn; it was not rerun on this design. adc_sweep converts 37 inputs from -4.5 to +4.5 LSB in quarter-LSB
 steps around mid-scale on the whole converter at fast and at fast with vdd
 at 0.75 V, under three fixed-seed mismatch draws each (the stretch rows of
 records/sweep.toml, which gate nothing). measure/code_widths.py gives each

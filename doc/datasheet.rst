@@ -97,22 +97,24 @@ Characteristic                                   Limit        Min       Typ     
 ===============================================  ===========  ========  ========  ========  ===================
 worst error of 16 DC code centres (LSB)          1            0         0         0         adc_dc, CI
 conversion, start to eoc (clocks)                9            9         9         9         adc_dc, CI
-gain error from bit weights (LSB)                             -0.207    -0.097    +0.004    dac_weights, sim
-worst DNL from nominal bit weights (LSB)                      0.098     0.111     0.129     dac_weights, sim
+gain error from bit weights (LSB)                             -0.234    -0.121    -0.024    dac_weights, sim
+worst DNL from nominal bit weights (LSB)                      0.097     0.110     0.128     dac_weights, sim
 worst DNL over 40 mismatch draws at tt (LSB)     0.5          0.106               0.124     dac_weights, CI
-MSB step settled to 0.25 LSB (ns)                1100 (slow)  61.3      101.3     228.2     dac_step, CI and sim
-comparator decision at dec, 0.1 LSB (ns)         740          15.3      52.4      701.2     comp_offset, CI
-comparator noise at 70 C (LSB rms)               0.25         0.045     0.050     0.057     comp_noise, CI
-comparator memory (LSB)                          0.1          0.0004    0.0009    0.0415    comp_memory, CI
-comparator systematic offset (mV)                0.547        0.24      0.34      0.36      comp_trip, CI
-top-plate droop over a conversion (LSB)          0.1 (fast)   0.0005    0.0005    0.0020    hold_droop, CI and sim
+MSB step settled to 0.25 LSB (ns)                1100 (slow)  11.9      14.3      17.6      dac_step, CI and sim
+comparator decision at dec, 0.1 LSB (ns)         740          15.2      53.1      721.4     comp_offset, CI
+first decision of a conversion, in place (ns)    740          17.2      59.4      801.9     comp_kick, CI
+top-plate move before the latch fires (LSB)      0.1          0.017     0.032     0.068     comp_kick, CI
+comparator noise at 70 C (LSB rms)               0.25         0.044     0.049     0.056     comp_noise, CI
+comparator memory (LSB)                          0.1          0.0004    0.0013    0.0397    comp_memory, CI
+comparator systematic offset (mV)                0.547        0.029     0.049     0.068     comp_trip, CI
+top-plate droop over a conversion (LSB)          0.1 (fast)   0.0003    0.0005    0.0020    hold_droop, CI and sim
 ===============================================  ===========  ========  ========  ========  ===================
 
 The comparator noise is an estimate from .noise, because ngspice has no
 periodic noise analysis. Its method is in the design review.
 
 The comparator offset is untrimmed. Over 40 mismatch runs its sigma at
-0.35 V common mode is 6.25 mV at tt, 6.35 mV at slow and 6.11 mV at fast
+0.35 V common mode is 7.17 mV at tt, 7.35 mV at slow and 6.92 mV at fast
 (comp_offset, CI; the specification's stretch limit is 8 mV). Magic extracts
 each finger of the pair, drivers and latch as its own device, so every
 finger draws its own mismatch. The trip point also moves as the common mode
@@ -123,15 +125,18 @@ LSB (2.73 mV) at every decision's common mode.
 ==========================  ===========  ================  ===========  =============
 Corner                      Limit        Runs within       Sigma (mV)   Worst (mV)
 ==========================  ===========  ================  ===========  =============
-tt                                       40 of 40          1.05         -2.47
-slow (offset_shift)         38 of 40     40 of 40          0.50         -1.28
-fast (offset_shift_fast)    38 of 40     39 of 40          1.53         -3.22
-fast, vdd 0.75 V            38 of 40     30 of 40 (open)   2.26         -4.53
+tt                                       40 of 40          1.25         -2.53
+slow (offset_shift)         38 of 40     40 of 40          0.60         -1.41
+fast (offset_shift_fast)    38 of 40     34 of 40 (open)   1.94         4.28
+fast, vdd 0.75 V            38 of 40     26 of 40 (open)   2.90         6.59
 ==========================  ===========  ================  ===========  =============
 
 A draw whose move passes half an LSB shifts the edges that the last
 decisions set against those that the MSB sets, so codes around them open or
-close. The row at fast with vdd at 0.75 V is open (section 12).
+close. The rows at fast and at fast with vdd at 0.75 V are open
+(section 12). These draws are of the common-centroid comparator, whose
+extraction names every device anew, so they are not the draws of the
+interleaved comparator, which gave 39 and 30 of 40.
 
 5 Timing
 --------
@@ -150,11 +155,13 @@ k + 1        decision k captured, one plate of the higher side falls (k = 1 to 7
 ===========  =====================================================================
 
 The DAC has half a cycle (1.11 µs) to settle and the comparator half a cycle
-to decide. At slow the MSB step settles in 228 ns and the decision reaches
-the logic in 701 ns on nominal devices. Under mismatch the slowest of 40
-draws at slow takes 815 ns (comp_offset, CI), still within the 1111 ns
-evaluation but past the 740 ns that the decision_time row keeps for the
-flop's setup and margin. The routed SAR logic has 9.65 ns of setup slack at
+to decide. At slow the MSB step settles in 17.6 ns, and a decision of
+0.1 LSB that follows one of the opposite sign reaches the logic in 721 ns on
+nominal devices (comp_offset, CI). The first decision of a conversion follows
+3.3 µs of reset and takes 802 ns in place (comp_kick, CI), past the 740 ns
+that the decision_time rows keep for the flop's setup and margin but within
+the 1111 ns evaluation. Under mismatch the slowest of 40 draws at slow takes
+812 ns (comp_offset, CI). The routed SAR logic has 9.65 ns of setup slack at
 its slow library corner and 0.29 ns of hold slack at its fast one, with a
 5 % derate and no routing violation (``make logic-flow``).
 
@@ -170,17 +177,18 @@ vdig through kit buffers and is given apart.
 ================================================  ========  ========  ========
 Supply                                            tt        slow      fast
 ================================================  ========  ========  ========
-vdd, vrefp and level shifter (power row, 250 nW)  145.6     138.7     252.3
-of which level shifter on vdig                    23.4      17.8      55.6
-drive from vdig                                   75.2      58.1      100.2
+vdd, vrefp and level shifter (power row, 250 nW)  145.4     139.6     231.4
+of which level shifter on vdig                    21.8      17.5      32.8
+drive from vdig                                   83.7      64.2      110.8
 ================================================  ========  ========  ========
 
-All figures are in nW. The row holds at typical only. At fast the total is
-just past 250 nW, against 175 nW before the comparator's offset mend, and
-most of the rise is the comparator's current from vdd. About half of the
-comparator's draw at ff is leakage of the latch's off PMOS, which carries
-vdd for the rest of each evaluation once the comparator has decided (design
-notes).
+All figures are in nW. The row holds at typical only. Most of the rise at
+fast is the comparator's current from vdd. About half of the comparator's
+draw at ff is leakage of the latch's off PMOS, which carries vdd for the
+rest of each evaluation once the comparator has decided (design notes). The
+6 µm restore devices of the drivers cost 1 nW of reference power and about
+8 nW of drive at tt, and the level shifter's minimum output pull-up saved
+1.6 nW, so the row at tt is 0.2 nW below the 145.6 nW it read before.
 
 6.1 Power by supply and block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -296,9 +304,9 @@ codes is not claimed for every draw there.
 -----------------
 
 The Walden figure of merit is P / (2^ENOB · fs). With the power row's
-145.6 nW at tt, the model's 7.871 bits and 50 kS/s it is 12.4 fJ per
-conversion step. Counting also the 75.2 nW of drive from vdig it is
-18.9 fJ per conversion step. The 0.5 V original reported 75 nW and 7.89 bits,
+145.4 nW at tt, the model's 7.866 bits and 50 kS/s it is 12.5 fJ per
+conversion step. Counting also the 83.7 nW of drive from vdig it is
+19.6 fJ per conversion step. The 0.5 V original reported 75 nW and 7.89 bits,
 about 6.3 fJ per conversion step by the same formula.
 
 10 Area and layout
@@ -316,10 +324,10 @@ Block          Size (µm)        Area (µm²)   Instances   Core (µm²)
 =============  ===============  ===========  ==========  ===========
 dac_array      124.60 x 104.65  13,039       2           26,078
 sample_switch  1.43 x 2.87      4.1          2           8.2
-dac_driver     1.97 x 1.91      3.8          14          52.7
+dac_driver     1.97 x 7.36      14.5         14          203.0
 comparator     12.25 x 21.76    266.5        1           266.5
 level_shifter  13.05 x 4.13     54.0         1           54.0
-sum                                                      26,460
+sum                                                      26,610
 =============  ===============  ===========  ==========  ===========
 
 The DAC array places its 23 units of 300 fF common-centroid inside a ring of
@@ -335,10 +343,11 @@ with a tap between neighbouring islands and shorted dummies at both ends.
 da and db run under the pair and inp and inn over it on near and far tracks
 that swap nets at the centre line, so each net of a pair is the other's
 mirror image. The routes of sa and sb and of xa and xb are mirror images,
-and the clock lines have mirror stubs so that both halves see the same
-coupling. Its systematic offset on the extracted netlist is 0.30 mV at tt,
-0.19 mV at slow and 0.30 mV at fast (systematic_offset, at most 0.547 mV,
-``signoff run signoff/comparator.toml``). Magic extracts each finger as its
+and open stubs of clk and clkb balance the clock couplings of xa and xb, da
+and db, and sa and sb within 2.4 aF. Its systematic offset on the extracted
+netlist is 0.049 mV at tt, 0.029 mV at slow and 0.068 mV at fast
+(systematic_offset, at most 0.547 mV, ``signoff run
+signoff/comparator.toml``, CI). Magic extracts each finger as its
 own device, so each finger draws its own mismatch in the offset runs.
 
 .. image:: img/comparator.png
@@ -353,7 +362,8 @@ logic-flow``), holds 205 cells (30 flip-flops) of 1,784 µm² in an 80 by
 and its routes are estimated in sar_core and sar_adc.
 
 The MSB step on the extracted core at slow is plotted below (dac_step,
-``make plots``).
+``make plots``). The plot was made before the drivers' restore devices were
+widened, when the step settled in 228 ns; it now settles in 17.6 ns (CI).
 
 .. image:: img/dac_step_slow.png
    :width: 80 %
@@ -377,9 +387,15 @@ was sized for, and the DNL at 2.8 % is given as a what-if in section 8.
 12 Open items
 -------------
 
-One row of the project's own is open and stands in signoff/pending: at fast
-with vdd at 0.75 V the comparator's trip point stays within 0.5 LSB of its
-value at 0.35 V in 30 of 40 mismatch runs on the extracted comparator,
-against 38 (offset_shift_fast_low_supply). At fast with vdd at 0.9 V the
-same holds in 39 of 40 runs. Three attempts to close it are recorded in the
-design notes. The top level that joins the core and the logic is not drawn.
+Three rows of the project's own are open and stand in signoff/pending with
+their best figures. On the common-centroid comparator the trip point stays
+within 0.5 LSB of its value at 0.35 V in 34 of 40 mismatch runs at fast
+(offset_shift_fast, 39 of 40 on the interleaved comparator) and in 26 of 40
+at fast with vdd at 0.75 V (offset_shift_fast_low_supply, best 30 of 40),
+against 38. Four attempts at the second are recorded in the design notes.
+The first decision of a conversion at slow takes 802 ns in place against
+740 ns (decision_time_in_place). The top level that joins the core and the
+logic is not drawn. ``make model``, ``make sweep`` and ``make plots`` were
+last run before the drivers' restore devices were widened and the
+comparator was redrawn, so the model's DNL, INL and ramp figures and the
+plots come from that design.

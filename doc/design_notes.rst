@@ -246,6 +246,21 @@ Offset shift at fast under mismatch
    beside the 4 µm pair cut the drivers' share of the shift by a further
    sixth but took the decision at slow to 841 ns.
 
+Offset shift at fast after the common-centroid redraw
+   The fourth attempt at the row at fast with vdd at 0.75 V was the
+   comparator of this revision: the pair and drivers in common centroid,
+   the clock couplings of the latch balanced and its systematic offset down
+   to 0.07 mV. Over 40 runs of comp_offset (CI, extracted comparator) the
+   shift stays within 0.5 LSB in 26 of 40 at fast with 0.75 V (sigma
+   2.90 mV, worst 6.59 mV) and in 34 of 40 at fast (sigma 1.94 mV), against
+   30 and 39 of 40 on the interleaved comparator, and the offset sigma at
+   0.35 V is 7.17 mV against 6.25 mV at tt. The nominal shift stays near
+   0 mV and the mean of each set is under 0.7 mV, so the spread is random.
+   Magic names every device of the new drawing anew, so the 40 draws fall on
+   different devices than before, and the two sets cannot be compared draw
+   by draw. Whether the drawing or the draws widened the spread is not
+   known. Both rows stand open in signoff/pending.
+
 Output pull-ups leaking at fast
    After the offset mend the converter drew 428 nW at fast, against 175 nW
    before (adc_dc), and the comparator alone drew 282 nA from vdd in reset
@@ -287,9 +302,8 @@ Kick on the floating top plates at the last decision
    2.3 kOhm. Each driver gains about 17 fF of gate, the drive from vdig
    rises by 8 nW at tt (adc_dc), and the driver cell grows from 3.8 to
    14.5 µm². The kick is now at most 0.068 LSB at fast (4.4 µm on the
-   redrawn comparator gave 0.0996 LSB), 0.055 LSB at tt and 0.027 LSB at
-   slow (comp_kick, extracted, the last two with 4.4 µm devices before the
-   comparator's redraw), with every decision right. The tail was left as it
+   redrawn comparator gave 0.0996 LSB), 0.032 LSB at tt and 0.017 LSB at
+   slow, with every decision right (comp_kick, CI, extracted core). The tail was left as it
    is, because a stronger one had raised the offset shift at fast and a
    weaker one costs decision time at slow.
 
@@ -305,13 +319,16 @@ Latch imbalance of the drawn comparator in place
    reaches the input as over 1 mV. The schematic comparator in the same
    bench starts balanced and decides right. The bench now runs at reltol
    1e-5, as comp_trip does, because a decision of 1.4 mV made at
-   fast depends on the timestep at 1e-4.
+   fast depends on the timestep at 1e-4. The clock couplings were then
+   balanced in the drawing ("Clock couplings heavier on one half of the
+   latch").
 
 Decision time in place
    comp_kick also takes the first decision of a conversion with 0.1 LSB at
-   0.35 V, as comp_offset takes decision_time. At slow dec turns 775 and
+   0.35 V, as comp_offset takes decision_time. At slow dec turned 775 and
    780 ns after the clock for the two signs, against 701 ns in comp_offset,
-   so the decision_time_in_place row misses its 740 ns. The floating plates
+   and after the common-centroid redraw 802 ns against 721 ns (CI), so the
+   decision_time_in_place row misses its 740 ns. The floating plates
    are not the cause: their common mode moves by 0.12 mV in that
    evaluation, and with the sampling switch still closed the latch fired
    within 3 ns of the floating case. The cause is the history. comp_offset

@@ -421,7 +421,11 @@ are on the extracted core unless a line says otherwise.
        last decision"). Rows of the project's own on comp_kick: kick_error
        (at most 0.1 LSB) and kick_decisions (none wrong) at tt, slow and
        fast. ``make crossings`` runs adc_dc at every crossing.
-     - KICK_RESULT
+     - comp_kick (CI): worst move before the latch fires 0.032 LSB (tt),
+       0.017 LSB (slow), 0.068 LSB (fast), every one of 64 decisions a
+       corner right. ``make crossings``: adc_dc's 16 code centres and
+       adc_mid exact at every crossing, ff_passives_high included
+       (Corners, crossings and mismatch, section 1).
    * - The comparator benches cannot see the kick
      - comp_offset and comp_memory hold each input through 1 kOhm, so the
        top plates never float and one side's plates never hang on weak
@@ -434,7 +438,11 @@ are on the extracted core unless a line says otherwise.
        first decision of a conversion at 0.35 V with 0.1 LSB, as
        decision_time is taken, in the row decision_time_in_place.
        decision_memory is not taken in place.
-     - FIRST_RESULT
+     - comp_kick (CI): the first decision at slow turns dec 802 ns after
+       the clock against 721 ns in comp_offset. comp_offset times a
+       decision that follows an opposite one, after which the drivers'
+       common source sits at -0.17 V (design notes, "Decision time in
+       place"). decision_time_in_place is open in signoff/pending.
    * - Input pair and drivers interleaved, not common centroid
      - Each island held an A gate, the shared source and a B gate, so the
        inp gates centred 1.33 µm from the inn gates (drivers 0.48 µm), and
@@ -467,7 +475,11 @@ are on the extracted core unless a line says otherwise.
        decision (design notes, "Comparator power at ff three times that at
        typical"). dec's 18 fF is a fifth of the level shifter's power, and
        about twice what a met2 route between the drawn blocks gives.
-     - POWER_RESULT
+     - Power row 145.4 nW at tt (CI), 0.2 nW under its figure before this
+       revision, after the level shifter's output pull-up was cut to the
+       minimum to pay for the 6 µm restore devices (design notes, "Power
+       row raised by the wider restore devices"). The table is in the
+       datasheet, section 6.1 (``make power``).
    * - Bad input to ``make tt``
      - ``make tt VIN=abc`` ended in an ngspice error, and ``make tt
        VIN=2.5`` drove the N input to -0.9 V and printed code 255.
