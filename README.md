@@ -126,9 +126,12 @@ figure. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that
 ends in `SIGNOFF OPEN` has every failing item listed in `signoff/pending`,
 which CI prints, with the reason it is still open.
 
-A clean-clone CI run of 2026-12-25 on this design (`.ci/run`, empty HOME,
-8 cores) took 40 min 21 s of wall time and 296 min of CPU, over the 30 minutes
-that CI is held to. The five drawn blocks' configurations
+Two clean-clone CI runs of 2026-12-25 on this design (`.ci/run`, empty HOME,
+8 cores) took 40 min 21 s and 45 min 10 s of wall time, with 296 and 334 min
+of CPU, over the 30 minutes that CI is held to; the figures of this README
+are those of the second, whose sign-off figures are the same as the first's.
+The first ended in `SIGNOFF FAIL`, because offset_shift_fast was not yet
+listed in signoff/pending. The five drawn blocks' configurations
 (signoff/dac_array.toml, sample_switch.toml, dac_driver.toml, comparator.toml
 and level_shifter.toml) ended in `SIGNOFF PASS`, with the planted layout
 faults of the array and the comparator caught. signoff/khusar.toml ended in
