@@ -13,11 +13,12 @@ draw over whole conversions less the static power.
 """
 
 import argparse
-import math
 import os
 import re
 import sys
 import textwrap
+
+import figure_lines
 
 CONVERTING_BENCH = "adc_dc_power"
 IDLE_BENCH = "adc_idle"
@@ -41,7 +42,6 @@ CONVERSION_RATE = 50e3
 # joins a figure to its unit when the notes are wrapped
 KEEP = "\x00"
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 CONDITIONS_LINE = re.compile(r"^\*\s*run at\s+(.+)$")
 VDIG_LINE = re.compile(r"^\.param\s+vdig\s*=\s*(\S+)\s*$", re.IGNORECASE)
 VREF_LINE = re.compile(r"^\.param\s+vref\s*=\s*(\S+)\s*$", re.IGNORECASE)
@@ -64,25 +64,7 @@ def read_text(path):
 
 def read_figures(path, names):
     """Return {name: value} for each of names, printed exactly once."""
-    found = {}
-    for line in read_text(path).splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, field = match.groups()
-        try:
-            value = float(field)
-        except ValueError:
-            raise RunError(f"garbled figure line in {path}: {line.strip()}")
-        if not math.isfinite(value):
-            raise RunError(f"{name} is not finite in {path}")
-        if name in found:
-            raise RunError(f"{name} printed twice in {path}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RunError(f"missing in {path}: {' '.join(missing)}")
-    return found
+    return figure_lines.read_figures(read_text(path), names, path, RunError)
 
 
 def check_extracted(path):

@@ -24,6 +24,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 import adc_codes  # noqa: E402
+import figure_lines  # noqa: E402
 import ramp_linearity  # noqa: E402
 import sndr  # noqa: E402
 
@@ -85,7 +86,6 @@ FIGURES_FILE = "block_figures.txt"
 CONFIG = os.path.join(ROOT, "signoff", "khusar.toml")
 MEASURE_ERROR = re.compile(r"^\s*Error:\s*measure\s+(\w+)\s")
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"\b(error|fatal|abort|aborted)\b", re.IGNORECASE)
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 
@@ -99,25 +99,7 @@ class BenchError(Exception):
 # -----------------------------------------------------------------------------
 def read_figures(text, names, source):
     """Return {name: value} for each of names, printed exactly once in text."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, field = match.groups()
-        try:
-            value = float(field)
-        except ValueError:
-            raise BenchError(f"{source}: garbled figure line: {line.strip()}")
-        if not math.isfinite(value):
-            raise BenchError(f"{source}: {name} is not finite")
-        if name in found:
-            raise BenchError(f"{source}: {name} printed twice")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{source}: missing {' '.join(missing)}")
-    return found
+    return figure_lines.read_figures(text, names, source, BenchError)
 
 
 def model_parameters(figures, vref):
