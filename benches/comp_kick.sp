@@ -176,97 +176,107 @@ while c < ncases
   end
 
 * -----------------------------------------------------------------------------
-* Residue trim, comparator in reset
+* Plate falls, then the residue trim
 * -----------------------------------------------------------------------------
-* The plates of the last decision fall together at 1.5 periods, and the
-* residue read at 2.5 periods corrects the input for the array's own
-* weights, so the timed run starts its last decision a quarter LSB away.
-  let n = 1
-  while n < 8
-    let falls_p[n - 1] = never
-    let falls_n[n - 1] = never
-    if bits[n - 1] > 0.5
-      let falls_p[n - 1] = 1.5*tclk
-    else
-      let falls_n[n - 1] = 1.5*tclk
-    end
-    let n = n + 1
-  end
-  let f6p = falls_p[0]
-  let f5p = falls_p[1]
-  let f4p = falls_p[2]
-  let f3p = falls_p[3]
-  let f2p = falls_p[4]
-  let f1p = falls_p[5]
-  let f0p = falls_p[6]
-  let f6n = falls_n[0]
-  let f5n = falls_n[1]
-  let f4n = falls_n[2]
-  let f3n = falls_n[3]
-  let f2n = falls_n[4]
-  let f1n = falls_n[5]
-  let f0n = falls_n[6]
-  let e6p = f6p + tedge
-  let e5p = f5p + tedge
-  let e4p = f4p + tedge
-  let e3p = f3p + tedge
-  let e2p = f2p + tedge
-  let e1p = f1p + tedge
-  let e0p = f0p + tedge
-  let e6n = f6n + tedge
-  let e5n = f5n + tedge
-  let e4n = f4n + tedge
-  let e3n = f3n + tedge
-  let e2n = f2n + tedge
-  let e1n = f1n + tedge
-  let e0n = f0n + tedge
-  alter @vdp6[pwl] = [ 0 0 $&f6p 0 $&e6p $&vdigv ]
-  alter @vdp5[pwl] = [ 0 0 $&f5p 0 $&e5p $&vdigv ]
-  alter @vdp4[pwl] = [ 0 0 $&f4p 0 $&e4p $&vdigv ]
-  alter @vdp3[pwl] = [ 0 0 $&f3p 0 $&e3p $&vdigv ]
-  alter @vdp2[pwl] = [ 0 0 $&f2p 0 $&e2p $&vdigv ]
-  alter @vdp1[pwl] = [ 0 0 $&f1p 0 $&e1p $&vdigv ]
-  alter @vdp0[pwl] = [ 0 0 $&f0p 0 $&e0p $&vdigv ]
-  alter @vdn6[pwl] = [ 0 0 $&f6n 0 $&e6n $&vdigv ]
-  alter @vdn5[pwl] = [ 0 0 $&f5n 0 $&e5n $&vdigv ]
-  alter @vdn4[pwl] = [ 0 0 $&f4n 0 $&e4n $&vdigv ]
-  alter @vdn3[pwl] = [ 0 0 $&f3n 0 $&e3n $&vdigv ]
-  alter @vdn2[pwl] = [ 0 0 $&f2n 0 $&e2n $&vdigv ]
-  alter @vdn1[pwl] = [ 0 0 $&f1n 0 $&e1n $&vdigv ]
-  alter @vdn0[pwl] = [ 0 0 $&f0n 0 $&e0n $&vdigv ]
-  alter @vcmp[pwl] = [ 0 0 ]
-
+* The first stage trims the residue with the comparator in reset. The plates
+* of the last decision fall together at 1.5 periods, and the residue read at
+* 2.5 periods corrects the input for the array's own weights, so the timed
+* run starts its last decision a quarter LSB away. The second stage sets the
+* falls of the timed run, each at the edge that ends its decision. Cases
+* that are not trimmed take the second stage only.
   let vin  = cases[c]*lsb
   let last = left*lsb
-  let vp = vcmv + vin/2
-  let vn = vcmv - vin/2
-  alter vinp dc = $&vp
-  alter vinn dc = $&vn
+  let stage = 1
   if c < ntrimmed
-    tran 1n $&tprobe 0 20n
-    let plate_p = 0
-    let plate_n = 0
-    let tread = tprobe - 5e-9
-    meas tran plate_p find v(xcore.tp) at=$&tread
-    meas tran plate_n find v(xcore.tn) at=$&tread
-    let seen[0] = plate_p - plate_n
-    destroy all
-    let wanted = target
-    if last < 0
-      let wanted = -target
-    end
-    let vin = vin + (wanted - seen[0])
+    let stage = 0
   end
-  let vp = vcmv + vin/2
-  let vn = vcmv - vin/2
-  alter vinp dc = $&vp
-  alter vinn dc = $&vn
+  while stage < 2
+    let n = 1
+    while n < 8
+      let falls_p[n - 1] = never
+      let falls_n[n - 1] = never
+      let fall = 1.5*tclk
+      if stage > 0
+        let fall = (n + 1)*tclk
+      end
+      if bits[n - 1] > 0.5
+        let falls_p[n - 1] = fall
+      else
+        let falls_n[n - 1] = fall
+      end
+      let n = n + 1
+    end
+    let f6p = falls_p[0]
+    let f5p = falls_p[1]
+    let f4p = falls_p[2]
+    let f3p = falls_p[3]
+    let f2p = falls_p[4]
+    let f1p = falls_p[5]
+    let f0p = falls_p[6]
+    let f6n = falls_n[0]
+    let f5n = falls_n[1]
+    let f4n = falls_n[2]
+    let f3n = falls_n[3]
+    let f2n = falls_n[4]
+    let f1n = falls_n[5]
+    let f0n = falls_n[6]
+    let e6p = f6p + tedge
+    let e5p = f5p + tedge
+    let e4p = f4p + tedge
+    let e3p = f3p + tedge
+    let e2p = f2p + tedge
+    let e1p = f1p + tedge
+    let e0p = f0p + tedge
+    let e6n = f6n + tedge
+    let e5n = f5n + tedge
+    let e4n = f4n + tedge
+    let e3n = f3n + tedge
+    let e2n = f2n + tedge
+    let e1n = f1n + tedge
+    let e0n = f0n + tedge
+    alter @vdp6[pwl] = [ 0 0 $&f6p 0 $&e6p $&vdigv ]
+    alter @vdp5[pwl] = [ 0 0 $&f5p 0 $&e5p $&vdigv ]
+    alter @vdp4[pwl] = [ 0 0 $&f4p 0 $&e4p $&vdigv ]
+    alter @vdp3[pwl] = [ 0 0 $&f3p 0 $&e3p $&vdigv ]
+    alter @vdp2[pwl] = [ 0 0 $&f2p 0 $&e2p $&vdigv ]
+    alter @vdp1[pwl] = [ 0 0 $&f1p 0 $&e1p $&vdigv ]
+    alter @vdp0[pwl] = [ 0 0 $&f0p 0 $&e0p $&vdigv ]
+    alter @vdn6[pwl] = [ 0 0 $&f6n 0 $&e6n $&vdigv ]
+    alter @vdn5[pwl] = [ 0 0 $&f5n 0 $&e5n $&vdigv ]
+    alter @vdn4[pwl] = [ 0 0 $&f4n 0 $&e4n $&vdigv ]
+    alter @vdn3[pwl] = [ 0 0 $&f3n 0 $&e3n $&vdigv ]
+    alter @vdn2[pwl] = [ 0 0 $&f2n 0 $&e2n $&vdigv ]
+    alter @vdn1[pwl] = [ 0 0 $&f1n 0 $&e1n $&vdigv ]
+    alter @vdn0[pwl] = [ 0 0 $&f0n 0 $&e0n $&vdigv ]
+    let vp = vcmv + vin/2
+    let vn = vcmv - vin/2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+
+    if stage = 0
+      alter @vcmp[pwl] = [ 0 0 ]
+      tran 1n $&tprobe 0 20n
+      let plate_p = 0
+      let plate_n = 0
+      let tread = tprobe - 5e-9
+      meas tran plate_p find v(xcore.tp) at=$&tread
+      meas tran plate_n find v(xcore.tn) at=$&tread
+      let seen[0] = plate_p - plate_n
+      destroy all
+      let wanted = target
+      if last < 0
+        let wanted = -target
+      end
+      let vin = vin + (wanted - seen[0])
+    end
+    let stage = stage + 1
+  end
 
 * -----------------------------------------------------------------------------
 * Timed run, eight decisions
 * -----------------------------------------------------------------------------
 * The comparator evaluates in the second half of periods 1 to 8 after the
-* sample, and each plate falls at the edge that ends its decision.
+* sample.
   alter @vpreset[pwl] = [ 0 0 ]
   if c >= ntrimmed
     let release = 0.5*tclk
@@ -278,60 +288,6 @@ while c < ncases
     end
     alter vpresetv dc = $&preset
   end
-  let n = 1
-  while n < 8
-    let falls_p[n - 1] = never
-    let falls_n[n - 1] = never
-    if bits[n - 1] > 0.5
-      let falls_p[n - 1] = (n + 1)*tclk
-    else
-      let falls_n[n - 1] = (n + 1)*tclk
-    end
-    let n = n + 1
-  end
-  let f6p = falls_p[0]
-  let f5p = falls_p[1]
-  let f4p = falls_p[2]
-  let f3p = falls_p[3]
-  let f2p = falls_p[4]
-  let f1p = falls_p[5]
-  let f0p = falls_p[6]
-  let f6n = falls_n[0]
-  let f5n = falls_n[1]
-  let f4n = falls_n[2]
-  let f3n = falls_n[3]
-  let f2n = falls_n[4]
-  let f1n = falls_n[5]
-  let f0n = falls_n[6]
-  let e6p = f6p + tedge
-  let e5p = f5p + tedge
-  let e4p = f4p + tedge
-  let e3p = f3p + tedge
-  let e2p = f2p + tedge
-  let e1p = f1p + tedge
-  let e0p = f0p + tedge
-  let e6n = f6n + tedge
-  let e5n = f5n + tedge
-  let e4n = f4n + tedge
-  let e3n = f3n + tedge
-  let e2n = f2n + tedge
-  let e1n = f1n + tedge
-  let e0n = f0n + tedge
-  alter @vdp6[pwl] = [ 0 0 $&f6p 0 $&e6p $&vdigv ]
-  alter @vdp5[pwl] = [ 0 0 $&f5p 0 $&e5p $&vdigv ]
-  alter @vdp4[pwl] = [ 0 0 $&f4p 0 $&e4p $&vdigv ]
-  alter @vdp3[pwl] = [ 0 0 $&f3p 0 $&e3p $&vdigv ]
-  alter @vdp2[pwl] = [ 0 0 $&f2p 0 $&e2p $&vdigv ]
-  alter @vdp1[pwl] = [ 0 0 $&f1p 0 $&e1p $&vdigv ]
-  alter @vdp0[pwl] = [ 0 0 $&f0p 0 $&e0p $&vdigv ]
-  alter @vdn6[pwl] = [ 0 0 $&f6n 0 $&e6n $&vdigv ]
-  alter @vdn5[pwl] = [ 0 0 $&f5n 0 $&e5n $&vdigv ]
-  alter @vdn4[pwl] = [ 0 0 $&f4n 0 $&e4n $&vdigv ]
-  alter @vdn3[pwl] = [ 0 0 $&f3n 0 $&e3n $&vdigv ]
-  alter @vdn2[pwl] = [ 0 0 $&f2n 0 $&e2n $&vdigv ]
-  alter @vdn1[pwl] = [ 0 0 $&f1n 0 $&e1n $&vdigv ]
-  alter @vdn0[pwl] = [ 0 0 $&f0n 0 $&e0n $&vdigv ]
-
   let clock = 0*vector(66)
   let n = 0
   while n < 8
