@@ -15,7 +15,7 @@ xckn  clkb clk  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.
 * ----------------------------------------------------------------------------
 * Tail sized for the decision at 0.35 V and slow, where its triode drop
 * costs pair current. It turns on fast enough to kick the floating top
-* plates, which the drivers' 4.4 um restore devices must hold.
+* plates, which the drivers' 6 um restore devices must hold.
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1    ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * L of 1 um for current-factor matching. 5 um of W for weak-inversion
