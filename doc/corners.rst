@@ -168,7 +168,7 @@ judged there only.
      - 14.3 ns
      - 17.6 ns (row, at most 1100)
      - 11.9 ns
-   * - worst DNL and gain error from nominal bit weights (dac_weights, ``signoff sim``)
+   * - worst DNL and worse end-transition error from nominal bit weights (dac_weights, ``signoff sim``)
      - 0.110 LSB, -0.121 LSB
      - 0.097 LSB, -0.024 LSB
      - 0.128 LSB, -0.234 LSB
@@ -220,8 +220,8 @@ draw per device (per finger of a drawn transistor, per unit of the array).
      - Result
    * - share of runs with worst DNL at most 0.5 LSB (dac_weights at tt)
      - at least 0.95 (dnl_mismatch)
-     - 40 of 40; worst DNL 0.106 to 0.125 LSB; gain error -0.123 to
-       -0.120 LSB
+     - 40 of 40; worst DNL 0.106 to 0.125 LSB; worse end-transition error
+       -0.123 to -0.120 LSB
    * - share of runs with the trip point within 0.5 LSB of its value at
        0.35 V at every decision's common mode (comp_offset)
      - at least 0.95 at slow (offset_shift), at fast (offset_shift_fast)

@@ -44,7 +44,8 @@ The macro has the following pins.
 ============  =========  ===============  ==============================================
 Pin           Direction  Domain           Function
 ============  =========  ===============  ==============================================
-vinp, vinn    in         analog           input, 0 to 0.7 V each, common mode 0.35 V
+vinp, vinn    in         analog           input, 0 to 0.7 V each, common mode held
+                                          at 0.35 V
 vrefp         in         0.70 V           DAC reference
 vrefn         in         ground           DAC low reference
 vdd           supply     0.75 to 0.90 V   comparator
@@ -64,10 +65,15 @@ VIN is vinp - vinn.
 3 Operating conditions
 ----------------------
 
-The figures of this datasheet hold over the following conditions. The corners
-named in the tables are tt (tt devices, vdd 0.8 V, vdig 1.8 V, 27 C), slow (ss
-devices, resistors and MIM high, vdd 0.75 V, vdig 1.6 V, 0 C) and fast (ff
-devices, resistors and MIM low, vdd 0.9 V, vdig 1.95 V, 70 C).
+The figures of this datasheet hold for the kit's tt, ss and ff devices over
+the conditions in the table below. The corners named in the tables are tt
+(tt devices, vdd 0.8 V, vdig 1.8 V, 27 C), slow (ss devices, resistors and
+MIM high, vdd 0.75 V, vdig 1.6 V, 0 C) and fast (ff devices, resistors and
+MIM low, vdd 0.9 V, vdig 1.95 V, 70 C). At the kit's skewed sf corner (fast
+nfet, slow pfet) with vdd at 0.75 V and 0 C the converter fails near
+mid-scale, because the comparator does not decide the MSB within its half
+cycle and the logic captures the last decision of the previous conversion
+as the MSB.
 
 ===================================  ======  ======  ======  =====
 Condition                            Min     Typ     Max     Unit
@@ -76,11 +82,15 @@ analog supply vdd                    0.75    0.80    0.90    V
 logic supply vdig                    1.60    1.80    1.95    V
 reference vrefp                              0.70            V
 temperature                          0       27      70      C
-input common mode                            0.35            V
+input common mode                    0.35    0.35    0.35    V
 differential input (full scale)      -0.7            0.7     V
 clock                                        450             kHz
 source impedance of each input               1               kOhm
 ===================================  ======  ======  ======  =====
+
+The input common mode must be held at 0.35 V. At slow a higher common mode
+slows the comparator's MSB decision steeply, and once it is a few tens of
+millivolts high the converter fails near mid-scale.
 
 4 Electrical characteristics
 ----------------------------
@@ -97,7 +107,7 @@ Characteristic                                   Limit        Min       Typ     
 ===============================================  ===========  ========  ========  ========  ===================
 worst error of 16 DC code centres (LSB)          1            0         0         0         adc_dc, CI
 conversion, start to eoc (clocks)                9            9         9         9         adc_dc, CI
-gain error from bit weights (LSB)                             -0.234    -0.121    -0.024    dac_weights, sim
+worse end-transition error, bit weights (LSB)                 -0.234    -0.121    -0.024    dac_weights, sim
 worst DNL from nominal bit weights (LSB)                      0.097     0.110     0.128     dac_weights, sim
 worst DNL over 40 mismatch draws at tt (LSB)     0.5          0.106               0.124     dac_weights, CI
 MSB step settled to 0.25 LSB (ns)                1100 (slow)  11.9      14.3      17.6      dac_step, CI and sim
@@ -109,6 +119,14 @@ comparator memory (LSB)                          0.1          0.0004    0.0013  
 comparator systematic offset (mV)                0.547        0.029     0.049     0.068     comp_trip, CI
 top-plate droop over a conversion (LSB)          0.1 (fast)   0.0003    0.0005    0.0020    hold_droop, CI and sim
 ===============================================  ===========  ========  ========  ========  ===================
+
+The end-transition error is the error of the transition into code 255 or
+into code 1, whichever lies further from its ideal place 127 LSB above or
+below mid-scale. It is not the gain error. On nominal devices the P and N
+weights are nearly equal (dac_weights, ``signoff sim`` at tt, slow and
+fast), so both end transitions move inward by about the same amount, and the
+full-scale span between them differs from its ideal 254 LSB by about twice
+the figure in the table.
 
 The comparator noise is an estimate from .noise, because ngspice has no
 periodic noise analysis. Its method is in the design review.

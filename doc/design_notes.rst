@@ -12,11 +12,11 @@ note on the drawn array says when its run used the extracted netlist.
 1 Capacitor array and drivers
 -----------------------------
 
-Gain error of +0.22 LSB at the first weight run
+End-transition error of +0.22 LSB at the first weight run
    The top-up MIM on t was sized with a placeholder comparator that presented
    about 3 fF in place of the real input capacitance of about 8 fF. With the
-   real comparator as the load the gain error is +0.013 LSB at typical
-   (dac_weights, schematic). The top-up must be resized whenever the
+   real comparator as the load the end-transition error is +0.013 LSB at
+   typical (dac_weights, schematic). The top-up must be resized whenever the
    comparator input changes.
 
 Negative top-plate parasitic from an AC run
@@ -47,10 +47,11 @@ x brought out across the vss line of the array
 
 Top-up sized on the schematic estimate
    With the wiring of t taken from the extracted array in place of the
-   schematic's estimated loads, the top-up of 1.25 by 1.25 µm left the gain
-   error off centre between the corners. It was recentred on the extracted
-   parasitic of t at 1.15 by 1.15 µm: gain error +0.011 (tt), +0.055 (slow)
-   and -0.042 LSB (fast) (dac_weights, extracted array).
+   schematic's estimated loads, the top-up of 1.25 by 1.25 µm left the
+   end-transition error off centre between the corners. It was recentred on
+   the extracted parasitic of t at 1.15 by 1.15 µm: end-transition error
+   +0.011 (tt), +0.055 (slow) and -0.042 LSB (fast) (dac_weights, extracted
+   array).
 
 Top plate below ground when the MSB plate falls
    When the 64-unit plate falls, the plates still held high follow t on the
@@ -61,15 +62,15 @@ Top plate below ground when the MSB plate falls
    0.007 fC while t is below ground (0.0005 LSB, hold_droop at fast,
    extracted array).
 
-Gain error past its budget once the comparator was drawn
+End-transition error past its budget once the comparator was drawn
    With the route estimates between blocks and the drawn comparator (pair
-   5 µm wide, its input wiring extracted) the gain error from the bit
-   weights reached -0.29 LSB at typical and -0.37 LSB at fast, against the
-   0.30 LSB line of the error budget (dac_weights on the extracted core).
+   5 µm wide, its input wiring extracted) the end-transition error from the
+   bit weights reached -0.29 LSB at typical and -0.37 LSB at fast, against
+   the 0.30 LSB line of the error budget (dac_weights on the extracted core).
    Cause: t held about 7 fF more than Cu/16 at fast, and the 3.5 fF MIM
    top-up, already near the smallest capm, was part of it. Fix: no top-up.
-   The gain error is now -0.10 LSB at typical, +0.004 LSB at slow and
-   -0.21 LSB at fast (dac_weights, extracted core).
+   The end-transition error is now -0.10 LSB at typical, +0.004 LSB at slow
+   and -0.21 LSB at fast (dac_weights, extracted core).
 
 2 SAR logic and cosimulation
 ----------------------------
@@ -241,10 +242,10 @@ Offset shift at fast under mismatch
    (sigma 1.07 mV) and in 35 of 40 at fast with 0.75 V (sigma 1.53 mV, worst
    4.32 mV), with the decision at slow in 701 ns. The row at fast with
    0.75 V stays open at 35 of 40 against 38. The wider pair adds about
-   2 fF to each top plate, and the gain error at fast is -0.27 LSB against
-   the 0.30 LSB line of the error budget (dac_weights). Drivers of 17.5 µm
-   beside the 4 µm pair cut the drivers' share of the shift by a further
-   sixth but took the decision at slow to 841 ns.
+   2 fF to each top plate, and the end-transition error at fast is
+   -0.27 LSB against the 0.30 LSB line of the error budget (dac_weights).
+   Drivers of 17.5 µm beside the 4 µm pair cut the drivers' share of the
+   shift by a further sixth but took the decision at slow to 841 ns.
 
 Offset shift at fast after the common-centroid redraw
    The fourth attempt at the row at fast with vdd at 0.75 V was the
@@ -276,7 +277,8 @@ Full-scale code at fast with passives high
    adc_mid converted its full-scale history input (the centre of code 255)
    as code 254 (``make crossings``), after the offset mend and the removal
    of the top-up, and adc_dc converted code centres 225, 236 and 253 one
-   code low. The gain error from the bit weights there is only +0.081 LSB.
+   code low. The end-transition error from the bit weights there is only
+   +0.081 LSB.
    The cause is the kick of the next note, which the comparator benches
    could not show. With the wider restore device of the drivers adc_dc and
    adc_mid are exact there (``signoff sim crossings/crossings.toml adc_dc

@@ -375,9 +375,9 @@ drawn and simulated from its extraction.
        (core_routes): tp and tn 1.7 fF (20 µm of met3 for arrays facing each
        other across the switches and the comparator), xp and xn 4 fF (45 µm
        of met5), each bottom plate 1.7 fF. dac_weights includes them.
-     - dac_weights gain error -0.097 LSB (tt), +0.004 LSB (slow),
+     - dac_weights end-transition error -0.097 LSB (tt), +0.004 LSB (slow),
        -0.207 LSB (fast) on the extracted core after the top-up of t was
-       removed (design notes, "Gain error past its budget once the
+       removed (design notes, "End-transition error past its budget once the
        comparator was drawn"); with the top-up it had reached -0.37 LSB at
        fast. adc_dc exact at every corner (CI).
    * - Crossing of slow with the highest logic supply
@@ -488,3 +488,9 @@ are on the extracted core unless a line says otherwise.
        from -0.7 to 0.7, or a one-line error that says what is accepted.
      - tests/test_make_tt.py refuses abc and 2.5 with that line and no run,
        and converts 0.31 as code 184.
+   * - Datasheet claims too wide
+     - At sf, 0.75 V, 0 C, or common mode tens of mV high at slow,
+       mid-scale codes fail. "Gain error" was one end's error.
+     - misleads users
+     - Datasheet section 3 states both, row renamed.
+     - none, documents only

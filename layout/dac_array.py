@@ -234,8 +234,8 @@ for column, net in enumerate(CHANNEL):
 # -----------------------------------------------------------------------------
 # t carries no MIM top-up. With the drawn comparator, the switch and the route
 # estimates t already holds more than Cu/16, and with a top-up of 1.15 um the
-# gain error at fast reached -0.37 LSB. The bus still ends where the top-up
-# was, so the x exit and the outline are unchanged.
+# end-transition error at fast reached -0.37 LSB. The bus still ends where the
+# top-up was, so the x exit and the outline are unchanged.
 t_column = CHANNEL.index("t")
 t_x = channel_centre(t_column)
 bus_end = top_of_array + 2.0 + TOPUP / 2

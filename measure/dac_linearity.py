@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # =============================================================================
-# dac_linearity.py  --  DNL and gain error from DAC bit weights
+# dac_linearity.py  --  DNL and end-transition error from DAC weights
 # =============================================================================
-"""DNL and end-of-range gain error of the set-and-down conversion.
+"""DNL and end-transition error of the set-and-down conversion.
 
 The weights file holds one line "vref VOLTS" and one line "SIDE BIT VOLTS"
 for each of the seven switched plates of each side (SIDE p or n, BIT 6 to 0).
@@ -18,11 +18,14 @@ for c = 1 .. 255. For c = 1 .. 254
 
     DNL(c) = (T(c+1) - T(c)) / LSB_avg - 1,   LSB_avg = (T(255) - T(1)) / 254
 
-so a code that is missing or reversed reads -1 or less. The gain error is
-the error of the end transitions against the ideal LSB of 2 vref / 256, with
-T(255) ideally +127 LSB and T(1) ideally -127 LSB. Of the two ends the one
-further from ideal is reported, positive when its transition lies further
-from zero than ideal.
+so a code that is missing or reversed reads -1 or less. The end-transition
+error is the error of T(255) or T(1) against the ideal LSB of 2 vref / 256,
+with T(255) ideally +127 LSB and T(1) ideally -127 LSB. Of the two ends the
+one further from ideal is reported, positive when its transition lies
+further from zero than ideal. It is printed as gain_error_lsb but is not the
+gain error. The span T(255) - T(1) misses 254 LSB by the sum of both ends'
+errors, which is about twice the reported one when the two sides' weights
+agree.
 """
 
 import math
@@ -93,7 +96,7 @@ def transition(code, weights_p, weights_n):
 
 
 def linearity(vref, weights_p, weights_n):
-    """Return (DNL by code, worst |DNL|, gain error), all in LSB."""
+    """Return (DNL by code, worst |DNL|, end-transition error), all in LSB."""
     levels = {code: transition(code, weights_p, weights_n) for code in range(1, CODES)}
     lsb_average = (levels[CODES - 1] - levels[1]) / (CODES - 2)
     if not lsb_average > 0:
@@ -106,8 +109,8 @@ def linearity(vref, weights_p, weights_n):
     lsb = 2 * vref / CODES
     top = levels[CODES - 1] / lsb - (CODES // 2 - 1)
     bottom = -levels[1] / lsb - (CODES // 2 - 1)
-    gain_error = top if abs(top) >= abs(bottom) else bottom
-    return dnl, worst, gain_error
+    end_error = top if abs(top) >= abs(bottom) else bottom
+    return dnl, worst, end_error
 
 
 # -----------------------------------------------------------------------------
@@ -124,14 +127,14 @@ def main(arguments):
 
     try:
         vref, weights_p, weights_n = read_weights(path)
-        dnl, worst, gain_error = linearity(vref, weights_p, weights_n)
+        dnl, worst, end_error = linearity(vref, weights_p, weights_n)
     except WeightsError as error:
         print(f"dac_linearity: {error}", file=sys.stderr)
         return 1
 
     print(f"dnl_lsb = {worst:.4f}")
     print(f"dnl_pass = {1 if worst <= DNL_LIMIT else 0}")
-    print(f"gain_error_lsb = {gain_error:.4f}")
+    print(f"gain_error_lsb = {end_error:.4f}")
     return 0
 
 

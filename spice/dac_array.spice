@@ -38,6 +38,6 @@ xu0a   x  b0   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * No top-up on t. The comparator input in reset (about 10 fF), the switch
 * diffusion, the extracted wiring of t and the route estimate of sar_core
 * already give t more than Cu/16 (18.75 fF), and with a 1.15 um top-up of
-* MIM the gain error at fast reached -0.37 LSB.
+* MIM the end-transition error at fast reached -0.37 LSB.
 
 .ends

@@ -54,7 +54,7 @@ cwire_refn vrefn vss 20f
 * Wire load estimates until a drawn top level replaces them, from the kit's
 * extraction rules for minimum-width wire over field. The two arrays are
 * taken to face each other across the channel that holds the switches and
-* the comparator. Every fF on t moves the end-of-range gain error by about
+* the comparator. Every fF on t moves the end-transition error by about
 * -0.05 LSB, and t carries no MIM top-up to take such a change back, so
 * dac_weights is rerun whenever these estimates change.
 .subckt core_routes tp tn xp xn bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vss

@@ -41,7 +41,7 @@ listed in `signoff/pending` with the reason.
 | drive of sampling switches, comparator clock and plate drivers from vdig (drive_nw) | none | 83.7 nW (tt), 64.2 nW (slow), 110.8 nW (fast) | tt, slow, fast | adc_dc |
 | MSB step settled to 0.25 LSB (dac_settle) | at most 1100 ns | 17.6 ns | slow | dac_step |
 | worst DNL from bit weights at most 0.5 LSB (dnl_mismatch) | share at least 0.95 of 40 | 40 of 40; worst DNL 0.106 to 0.124 LSB | tt, 40 mismatch runs | dac_weights |
-| gain error from bit weights, no row | none | -0.121 LSB (tt), -0.024 LSB (slow), -0.234 LSB (fast) | tt, slow, fast | dac_weights, `signoff sim` |
+| end-transition error from bit weights, worse end, no row | none | -0.121 LSB (tt), -0.024 LSB (slow), -0.234 LSB (fast) | tt, slow, fast | dac_weights, `signoff sim` |
 | worst bit weight against 64 to 1 (dac_ratios) | at most 0.1 LSB | 0.045 to 0.057 LSB | tt, slow, fast | dac_caps, signoff/dac_array.toml |
 | top-plate droop difference over one conversion (hold_droop) | at most 0.1 LSB | 0.0020 LSB | fast | hold_droop |
 | comparator decision at dec for 0.1 LSB after an opposite decision (decision_time) | at most 740 ns | 53.1 ns (tt), 721.4 ns (slow), 15.2 ns (fast) | tt, slow, fast | comp_offset |
